@@ -103,17 +103,3 @@ C {sg13g2_pr/cap_cmim.sym} 1160 -360 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6
 C {lab_pin.sym} 1160 -390 0 0 {name=p64 lab=zero}
 C {lab_pin.sym} 1160 -330 0 0 {name=p65 lab=out}
 
-T {WIRE LOADS} 1120 -240 0 0 0.3 0.3 {}
-T {estimated wire loads on the high-impedance nets} 1120 -210 0 0 0.2 0.2 {}
-C {capa.sym} 1160 -100 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 1160 -130 0 0 {name=p66 lab=ld1}
-C {lab_pin.sym} 1160 -70 0 0 {name=p67 lab=vss}
-C {capa.sym} 1260 -100 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 1260 -130 0 0 {name=p68 lab=ld2}
-C {lab_pin.sym} 1260 -70 0 0 {name=p69 lab=vss}
-C {capa.sym} 1360 -100 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1360 -130 0 0 {name=p70 lab=tail}
-C {lab_pin.sym} 1360 -70 0 0 {name=p71 lab=vss}
-C {capa.sym} 1560 -100 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 1560 -130 0 0 {name=p74 lab=out}
-C {lab_pin.sym} 1560 -70 0 0 {name=p75 lab=vss}

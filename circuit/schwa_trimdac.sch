@@ -31,164 +31,127 @@ C {lab_pin.sym} -140 -370 0 0 {name=p19 lab=rt}
 C {lab_pin.sym} -180 -340 0 0 {name=p20 lab=pcas}
 C {lab_pin.sym} -140 -310 0 0 {name=p21 lab=tail}
 C {lab_pin.sym} -140 -340 0 0 {name=p22 lab=vdd}
-C {devices/capa.sym} -60 -320 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} -60 -350 0 0 {name=p23 lab=tail}
-C {lab_pin.sym} -60 -290 0 0 {name=p24 lab=vss}
 T {pair at 50 nA a side: W/L 0.5, the op-amp pair density (4u/2u a side at 0.2 uA)} -200 -500 0 0 0 0.2 0.2 {}
 T {L tripled for area: 18 um2 a device, offset sigma 0.7 mV against the 40 mV drive} -200 -480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -240 0 0 {name=MRA l=6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -270 0 0 {name=p25 lab=tail}
-C {lab_pin.sym} -180 -240 0 0 {name=p26 lab=vcm}
-C {lab_pin.sym} -140 -210 0 0 {name=p27 lab=da}
-C {lab_pin.sym} -140 -240 0 0 {name=p28 lab=tail}
+C {lab_pin.sym} -140 -270 0 0 {name=p23 lab=tail}
+C {lab_pin.sym} -180 -240 0 0 {name=p24 lab=vcm}
+C {lab_pin.sym} -140 -210 0 0 {name=p25 lab=da}
+C {lab_pin.sym} -140 -240 0 0 {name=p26 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -240 0 0 {name=MRB l=6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -270 0 0 {name=p29 lab=tail}
-C {lab_pin.sym} 20 -240 0 0 {name=p30 lab=vdiv}
-C {lab_pin.sym} 60 -210 0 0 {name=p31 lab=x}
-C {lab_pin.sym} 60 -240 0 0 {name=p32 lab=tail}
+C {lab_pin.sym} 60 -270 0 0 {name=p27 lab=tail}
+C {lab_pin.sym} 20 -240 0 0 {name=p28 lab=vdiv}
+C {lab_pin.sym} 60 -210 0 0 {name=p29 lab=x}
+C {lab_pin.sym} 60 -240 0 0 {name=p30 lab=tail}
 T {SUBTRACTING MIRROR} -200 -140 0 0 0 0.3 0.3 {}
 T {w/l 1/80 keeps the diode above 4 Ut at 85 C, 80 um2 for 1% of the difference} -200 -100 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 0 0 0 {name=MNA l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -30 0 0 {name=p33 lab=da}
-C {lab_pin.sym} -180 0 0 0 {name=p34 lab=da}
-C {lab_pin.sym} -140 30 0 0 {name=p35 lab=vss}
-C {lab_pin.sym} -140 0 0 0 {name=p36 lab=vss}
+C {lab_pin.sym} -140 -30 0 0 {name=p31 lab=da}
+C {lab_pin.sym} -180 0 0 0 {name=p32 lab=da}
+C {lab_pin.sym} -140 30 0 0 {name=p33 lab=vss}
+C {lab_pin.sym} -140 0 0 0 {name=p34 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=MNX l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 0 {name=p37 lab=x}
-C {lab_pin.sym} 20 0 0 0 {name=p38 lab=da}
-C {lab_pin.sym} 60 30 0 0 {name=p39 lab=vss}
-C {lab_pin.sym} 60 0 0 0 {name=p40 lab=vss}
-C {devices/capa.sym} -60 20 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} -60 -10 0 0 {name=p41 lab=da}
-C {lab_pin.sym} -60 50 0 0 {name=p42 lab=vss}
+C {lab_pin.sym} 60 -30 0 0 {name=p35 lab=x}
+C {lab_pin.sym} 20 0 0 0 {name=p36 lab=da}
+C {lab_pin.sym} 60 30 0 0 {name=p37 lab=vss}
+C {lab_pin.sym} 60 0 0 0 {name=p38 lab=vss}
 T {UNIT REFERENCE} 240 -560 0 0 0 0.3 0.3 {}
 T {35 units at the units' drain level plus 8 diode units share the difference current} 240 -520 0 0 0 0.2 0.2 {}
 T {MLS lifts x one gate drop above nref, so the 35 stay saturated where nref is below 4 Ut} 240 -500 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MR[34:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=p43 lab=x}
-C {lab_pin.sym} 260 0 0 0 {name=p44 lab=nref}
-C {lab_pin.sym} 300 30 0 0 {name=p45 lab=vss}
-C {lab_pin.sym} 300 0 0 0 {name=p46 lab=vss}
+C {lab_pin.sym} 300 -30 0 0 {name=p39 lab=x}
+C {lab_pin.sym} 260 0 0 0 {name=p40 lab=nref}
+C {lab_pin.sym} 300 30 0 0 {name=p41 lab=vss}
+C {lab_pin.sym} 300 0 0 0 {name=p42 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -240 0 0 {name=MLS l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 300 -270 0 0 {name=p47 lab=x}
-C {lab_pin.sym} 260 -240 0 0 {name=p48 lab=x}
-C {lab_pin.sym} 300 -210 0 0 {name=p49 lab=nref}
-C {lab_pin.sym} 300 -240 0 0 {name=p50 lab=vss}
+C {lab_pin.sym} 300 -270 0 0 {name=p43 lab=x}
+C {lab_pin.sym} 260 -240 0 0 {name=p44 lab=x}
+C {lab_pin.sym} 300 -210 0 0 {name=p45 lab=nref}
+C {lab_pin.sym} 300 -240 0 0 {name=p46 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MRD[7:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=p51 lab=nref}
-C {lab_pin.sym} 460 0 0 0 {name=p52 lab=nref}
-C {lab_pin.sym} 500 30 0 0 {name=p53 lab=vss}
-C {lab_pin.sym} 500 0 0 0 {name=p54 lab=vss}
-C {devices/capa.sym} 380 -220 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 380 -250 0 0 {name=p55 lab=x}
-C {lab_pin.sym} 380 -190 0 0 {name=p56 lab=vss}
-C {devices/capa.sym} 580 20 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 580 -10 0 0 {name=p57 lab=nref}
-C {lab_pin.sym} 580 50 0 0 {name=p58 lab=vss}
+C {lab_pin.sym} 500 -30 0 0 {name=p47 lab=nref}
+C {lab_pin.sym} 460 0 0 0 {name=p48 lab=nref}
+C {lab_pin.sym} 500 30 0 0 {name=p49 lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=p50 lab=vss}
 T {DAC UNITS} 640 -560 0 0 0 0.3 0.3 {}
 T {1 nA units, w/l 0.5u/80u: 40 um2 for about 2% current sigma at -40 C} 640 -520 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MU5[31:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=p59 lab=g5}
-C {lab_pin.sym} 660 0 0 0 {name=p60 lab=nref}
-C {lab_pin.sym} 700 30 0 0 {name=p61 lab=vss}
-C {lab_pin.sym} 700 0 0 0 {name=p62 lab=vss}
-C {devices/capa.sym} 760 20 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 760 -10 0 0 {name=p63 lab=g5}
-C {lab_pin.sym} 760 50 0 0 {name=p64 lab=vss}
+C {lab_pin.sym} 700 -30 0 0 {name=p51 lab=g5}
+C {lab_pin.sym} 660 0 0 0 {name=p52 lab=nref}
+C {lab_pin.sym} 700 30 0 0 {name=p53 lab=vss}
+C {lab_pin.sym} 700 0 0 0 {name=p54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MU4[15:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=p65 lab=g4}
-C {lab_pin.sym} 820 0 0 0 {name=p66 lab=nref}
-C {lab_pin.sym} 860 30 0 0 {name=p67 lab=vss}
-C {lab_pin.sym} 860 0 0 0 {name=p68 lab=vss}
-C {devices/capa.sym} 920 20 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 920 -10 0 0 {name=p69 lab=g4}
-C {lab_pin.sym} 920 50 0 0 {name=p70 lab=vss}
+C {lab_pin.sym} 860 -30 0 0 {name=p55 lab=g4}
+C {lab_pin.sym} 820 0 0 0 {name=p56 lab=nref}
+C {lab_pin.sym} 860 30 0 0 {name=p57 lab=vss}
+C {lab_pin.sym} 860 0 0 0 {name=p58 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MU3[7:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=p71 lab=g3}
-C {lab_pin.sym} 980 0 0 0 {name=p72 lab=nref}
-C {lab_pin.sym} 1020 30 0 0 {name=p73 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=p74 lab=vss}
-C {devices/capa.sym} 1080 20 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 1080 -10 0 0 {name=p75 lab=g3}
-C {lab_pin.sym} 1080 50 0 0 {name=p76 lab=vss}
+C {lab_pin.sym} 1020 -30 0 0 {name=p59 lab=g3}
+C {lab_pin.sym} 980 0 0 0 {name=p60 lab=nref}
+C {lab_pin.sym} 1020 30 0 0 {name=p61 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=p62 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MU2[3:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -30 0 0 {name=p77 lab=g2}
-C {lab_pin.sym} 1140 0 0 0 {name=p78 lab=nref}
-C {lab_pin.sym} 1180 30 0 0 {name=p79 lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=p80 lab=vss}
-C {devices/capa.sym} 1240 20 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 1240 -10 0 0 {name=p81 lab=g2}
-C {lab_pin.sym} 1240 50 0 0 {name=p82 lab=vss}
+C {lab_pin.sym} 1180 -30 0 0 {name=p63 lab=g2}
+C {lab_pin.sym} 1140 0 0 0 {name=p64 lab=nref}
+C {lab_pin.sym} 1180 30 0 0 {name=p65 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=p66 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MU1[1:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=p83 lab=g1}
-C {lab_pin.sym} 1300 0 0 0 {name=p84 lab=nref}
-C {lab_pin.sym} 1340 30 0 0 {name=p85 lab=vss}
-C {lab_pin.sym} 1340 0 0 0 {name=p86 lab=vss}
-C {devices/capa.sym} 1400 20 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1400 -10 0 0 {name=p87 lab=g1}
-C {lab_pin.sym} 1400 50 0 0 {name=p88 lab=vss}
+C {lab_pin.sym} 1340 -30 0 0 {name=p67 lab=g1}
+C {lab_pin.sym} 1300 0 0 0 {name=p68 lab=nref}
+C {lab_pin.sym} 1340 30 0 0 {name=p69 lab=vss}
+C {lab_pin.sym} 1340 0 0 0 {name=p70 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=MU0 l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=p89 lab=g0}
-C {lab_pin.sym} 1460 0 0 0 {name=p90 lab=nref}
-C {lab_pin.sym} 1500 30 0 0 {name=p91 lab=vss}
-C {lab_pin.sym} 1500 0 0 0 {name=p92 lab=vss}
-C {devices/capa.sym} 1560 20 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 1560 -10 0 0 {name=p93 lab=g0}
-C {lab_pin.sym} 1560 50 0 0 {name=p94 lab=vss}
+C {lab_pin.sym} 1500 -30 0 0 {name=p71 lab=g0}
+C {lab_pin.sym} 1460 0 0 0 {name=p72 lab=nref}
+C {lab_pin.sym} 1500 30 0 0 {name=p73 lab=vss}
+C {lab_pin.sym} 1500 0 0 0 {name=p74 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MUH l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 -30 0 0 {name=p95 lab=gh}
-C {lab_pin.sym} 1620 0 0 0 {name=p96 lab=nref}
-C {lab_pin.sym} 1660 30 0 0 {name=p97 lab=vss}
-C {lab_pin.sym} 1660 0 0 0 {name=p98 lab=vss}
-C {devices/capa.sym} 1720 20 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 1720 -10 0 0 {name=p99 lab=gh}
-C {lab_pin.sym} 1720 50 0 0 {name=p100 lab=vss}
+C {lab_pin.sym} 1660 -30 0 0 {name=p75 lab=gh}
+C {lab_pin.sym} 1620 0 0 0 {name=p76 lab=nref}
+C {lab_pin.sym} 1660 30 0 0 {name=p77 lab=vss}
+C {lab_pin.sym} 1660 0 0 0 {name=p78 lab=vss}
 T {STEERING SWITCHES} 640 -440 0 0 0 0.3 0.3 {}
 T {minimum gate area because on-switch gate leakage feeds the group node at 85 C} 640 -400 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -300 0 0 {name=MSA[5:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 -330 0 0 {name=p101 lab=ld1}
-C {lab_pin.sym} 660 -300 0 0 {name=p102 lab=t5,t4,t3,t2,t1,t0}
-C {lab_pin.sym} 700 -270 0 0 {name=p103 lab=g5,g4,g3,g2,g1,g0}
-C {lab_pin.sym} 700 -300 0 0 {name=p104 lab=vss}
+C {lab_pin.sym} 700 -330 0 0 {name=p79 lab=ld1}
+C {lab_pin.sym} 660 -300 0 0 {name=p80 lab=t5,t4,t3,t2,t1,t0}
+C {lab_pin.sym} 700 -270 0 0 {name=p81 lab=g5,g4,g3,g2,g1,g0}
+C {lab_pin.sym} 700 -300 0 0 {name=p82 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=MSB[5:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -330 0 0 {name=p105 lab=ld2}
-C {lab_pin.sym} 820 -300 0 0 {name=p106 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b}
-C {lab_pin.sym} 860 -270 0 0 {name=p107 lab=g5,g4,g3,g2,g1,g0}
-C {lab_pin.sym} 860 -300 0 0 {name=p108 lab=vss}
+C {lab_pin.sym} 860 -330 0 0 {name=p83 lab=ld2}
+C {lab_pin.sym} 820 -300 0 0 {name=p84 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b}
+C {lab_pin.sym} 860 -270 0 0 {name=p85 lab=g5,g4,g3,g2,g1,g0}
+C {lab_pin.sym} 860 -300 0 0 {name=p86 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MHA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 0 {name=p109 lab=ld2}
-C {lab_pin.sym} 980 -300 0 0 {name=p110 lab=search}
-C {lab_pin.sym} 1020 -270 0 0 {name=p111 lab=gh}
-C {lab_pin.sym} 1020 -300 0 0 {name=p112 lab=vss}
+C {lab_pin.sym} 1020 -330 0 0 {name=p87 lab=ld2}
+C {lab_pin.sym} 980 -300 0 0 {name=p88 lab=search}
+C {lab_pin.sym} 1020 -270 0 0 {name=p89 lab=gh}
+C {lab_pin.sym} 1020 -300 0 0 {name=p90 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=MHB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -330 0 0 {name=p113 lab=vdd}
-C {lab_pin.sym} 1140 -300 0 0 {name=p114 lab=search_b}
-C {lab_pin.sym} 1180 -270 0 0 {name=p115 lab=gh}
-C {lab_pin.sym} 1180 -300 0 0 {name=p116 lab=vss}
+C {lab_pin.sym} 1180 -330 0 0 {name=p91 lab=vdd}
+C {lab_pin.sym} 1140 -300 0 0 {name=p92 lab=search_b}
+C {lab_pin.sym} 1180 -270 0 0 {name=p93 lab=gh}
+C {lab_pin.sym} 1180 -300 0 0 {name=p94 lab=vss}
 T {half unit: on ld2 while search is high, else steered to vdd} 640 -220 0 0 0 0.2 0.2 {}
 T {LOGIC INVERTERS} 1800 -560 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -420 0 0 {name=MPI[6:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -450 0 0 {name=p117 lab=vdd}
-C {lab_pin.sym} 1820 -420 0 0 {name=p118 lab=t5,t4,t3,t2,t1,t0,search}
-C {lab_pin.sym} 1860 -390 0 0 {name=p119 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b,search_b}
-C {lab_pin.sym} 1860 -420 0 0 {name=p120 lab=vdd}
+C {lab_pin.sym} 1860 -450 0 0 {name=p95 lab=vdd}
+C {lab_pin.sym} 1820 -420 0 0 {name=p96 lab=t5,t4,t3,t2,t1,t0,search}
+C {lab_pin.sym} 1860 -390 0 0 {name=p97 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b,search_b}
+C {lab_pin.sym} 1860 -420 0 0 {name=p98 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -300 0 0 {name=MNI[6:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 -330 0 0 {name=p121 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b,search_b}
-C {lab_pin.sym} 1820 -300 0 0 {name=p122 lab=t5,t4,t3,t2,t1,t0,search}
-C {lab_pin.sym} 1860 -270 0 0 {name=p123 lab=vss}
-C {lab_pin.sym} 1860 -300 0 0 {name=p124 lab=vss}
+C {lab_pin.sym} 1860 -330 0 0 {name=p99 lab=t5_b,t4_b,t3_b,t2_b,t1_b,t0_b,search_b}
+C {lab_pin.sym} 1820 -300 0 0 {name=p100 lab=t5,t4,t3,t2,t1,t0,search}
+C {lab_pin.sym} 1860 -270 0 0 {name=p101 lab=vss}
+C {lab_pin.sym} 1860 -300 0 0 {name=p102 lab=vss}
 T {DRIVE DIVIDER} 1800 -200 0 0 0 0.3 0.3 {}
 T {ten equal rhigh segments of 0.4 MOhm: vdiv = vcm - vcm/10} 1800 -160 0 0 0 0.2 0.2 {}
 T {MF opens the foot when the replica is off, which cuts the divider current with en low} 1800 -140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1840 -40 0 0 {name=RD[9:0] w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1840 -70 0 0 {name=p125 lab=vcm,vdiv,d2,d3,d4,d5,d6,d7,d8,d9}
-C {lab_pin.sym} 1840 -10 0 0 {name=p126 lab=vdiv,d2,d3,d4,d5,d6,d7,d8,d9,foot}
+C {lab_pin.sym} 1840 -70 0 0 {name=p103 lab=vcm,vdiv,d2,d3,d4,d5,d6,d7,d8,d9}
+C {lab_pin.sym} 1840 -10 0 0 {name=p104 lab=vdiv,d2,d3,d4,d5,d6,d7,d8,d9,foot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 40 0 0 {name=MF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 10 0 0 {name=p127 lab=foot}
-C {lab_pin.sym} 1940 40 0 0 {name=p128 lab=da}
-C {lab_pin.sym} 1980 70 0 0 {name=p129 lab=vss}
-C {lab_pin.sym} 1980 40 0 0 {name=p130 lab=vss}
-C {devices/capa.sym} 2080 20 0 0 {name=CW12 m=1 value=5f}
-C {lab_pin.sym} 2080 -10 0 0 {name=p131 lab=vdiv}
-C {lab_pin.sym} 2080 50 0 0 {name=p132 lab=vss}
-T {wire loads CW1 to CW12 are estimates} 1800 120 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 10 0 0 {name=p105 lab=foot}
+C {lab_pin.sym} 1940 40 0 0 {name=p106 lab=da}
+C {lab_pin.sym} 1980 70 0 0 {name=p107 lab=vss}
+C {lab_pin.sym} 1980 40 0 0 {name=p108 lab=vss}

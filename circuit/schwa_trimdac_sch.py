@@ -20,9 +20,6 @@ def pmos(name, x, y, d, g, s, b, w, l):
     lines.append(f"C {{sg13g2_pr/sg13_lv_pmos.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}}")
     lab(x + 20, y - 30, s); lab(x - 20, y, g); lab(x + 20, y + 30, d); lab(x + 20, y, b)
 
-def cap(name, x, y, net, value):
-    lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-    lab(x, y - 30, net); lab(x, y + 30, "vss")
 
 text(-400, -960, "Typed out by schwa_trimdac_sch.py beside this file: edit the script, not this schematic")
 
@@ -36,7 +33,6 @@ text(-200, -560, "GM REPLICA", 0.3)
 text(-200, -520, "one bias unit, 0.1 uA, same source and cascode as the op-amp tail")
 pmos("MRT", -160, -420, "rt", "pbias", "vdd", "vdd", "1u", "10u")
 pmos("MRTC", -160, -340, "tail", "pcas", "rt", "vdd", "1u", "2u")
-cap("CW1", -60, -320, "tail", "2f")
 
 # REPLICA PAIR
 text(-200, -500, "pair at 50 nA a side: W/L 0.5, the op-amp pair density (4u/2u a side at 0.2 uA)")
@@ -49,7 +45,6 @@ text(-200, -140, "SUBTRACTING MIRROR", 0.3)
 text(-200, -100, "w/l 1/80 keeps the diode above 4 Ut at 85 C, 80 um2 for 1% of the difference")
 nmos("MNA", -160, 0, "da", "da", "vss", "vss", "1u", "80u")
 nmos("MNX", 40, 0, "x", "da", "vss", "vss", "1u", "80u")
-cap("CW2", -60, 20, "da", "2f")
 
 # UNIT REFERENCE
 text(240, -560, "UNIT REFERENCE", 0.3)
@@ -58,8 +53,6 @@ text(240, -500, "MLS lifts x one gate drop above nref, so the 35 stay saturated 
 nmos("MR[34:0]", 280, 0, "x", "nref", "vss", "vss", "0.5u", "80u")
 nmos("MLS", 280, -240, "x", "x", "nref", "vss", "1u", "40u")
 nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "0.5u", "80u")
-cap("CW3", 380, -220, "x", "5f")
-cap("CW4", 580, 20, "nref", "20f")
 
 # UNITS
 text(640, -560, "DAC UNITS", 0.3)
@@ -67,7 +60,6 @@ text(640, -520, "1 nA units, w/l 0.5u/80u: 40 um2 for about 2% current sigma at 
 for i, (name, group) in enumerate([("MU5[31:0]", "g5"), ("MU4[15:0]", "g4"), ("MU3[7:0]", "g3"),
                                     ("MU2[3:0]", "g2"), ("MU1[1:0]", "g1"), ("MU0", "g0"), ("MUH", "gh")]):
     nmos(name, 680 + 160 * i, 0, group, "nref", "vss", "vss", "0.5u", "80u")
-    cap(f"CW{5 + i}", 760 + 160 * i, 20, group, "2f")
 
 # STEERING SWITCHES
 text(640, -440, "STEERING SWITCHES", 0.3)
@@ -94,7 +86,5 @@ lines.append("C {sg13g2_pr/rhigh.sym} 1840 -40 0 0 {name=RD[9:0] w=0.5e-6 l=135e
 lab(1840, -70, "vcm,vdiv,d2,d3,d4,d5,d6,d7,d8,d9")
 lab(1840, -10, "vdiv,d2,d3,d4,d5,d6,d7,d8,d9,foot")
 nmos("MF", 1960, 40, "foot", "da", "vss", "vss", "4u", "1u")
-cap("CW12", 2080, 20, "vdiv", "5f")
-text(1800, 120, "wire loads CW1 to CW12 are estimates")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")
