@@ -43,8 +43,8 @@ C {lab_pin.sym} 460 -380 0 0 {name=p24 lab=tail}
 C {lab_pin.sym} 460 -350 0 0 {name=p25 lab=ld1}
 
 T {DEGENERATED MIRROR LOAD} 200 -240 0 0 0.3 0.3 {}
-T {840 squares of rhigh under each 1.5/6 device, 1.4 MOhm and 0.2 V at tt:} 200 -210 0 0 0.2 0.2 {}
-T {the mirror's own thermal and 1/f noise fall by (1 + gm R) squared} 200 -190 0 0 0.2 0.2 {}
+T {300 squares of rhigh under each 1.5/6 device, 0.5 MOhm and 75 mV at tt:} 200 -210 0 0 0.2 0.2 {}
+T {the mirror's noise falls by (1 + gm R) squared, and M4 keeps 0.15 V of drain at ff hot with slow passives} 200 -190 0 0 0.2 0.2 {}
 T {0.9 pF across each resistor keeps the ld1 pole above the loop crossover} 200 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M3 l=6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 0 {name=p26 lab=ld1}
@@ -56,10 +56,10 @@ C {lab_pin.sym} 260 -130 0 0 {name=p30 lab=ld2}
 C {lab_pin.sym} 220 -100 0 0 {name=p31 lab=ld1}
 C {lab_pin.sym} 260 -100 0 0 {name=p32 lab=vss}
 C {lab_pin.sym} 260 -70 0 0 {name=p33 lab=source_out}
-C {sg13g2_pr/rhigh.sym} 460 20 0 0 {name=R3 w=0.5e-6 l=420e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 460 20 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -10 0 0 {name=p34 lab=source_in}
 C {lab_pin.sym} 460 50 0 0 {name=p35 lab=vss}
-C {sg13g2_pr/rhigh.sym} 260 20 0 0 {name=R4 w=0.5e-6 l=420e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 20 0 0 {name=R4 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -10 0 0 {name=p36 lab=source_out}
 C {lab_pin.sym} 260 50 0 0 {name=p37 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 560 20 0 0 {name=C3 model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 940 -100 0 0 {name=p78 lab=vss}
 C {lab_pin.sym} 940 -70 0 0 {name=p79 lab=vss}
 
 T {COMPENSATION} 1120 -640 0 0 0.3 0.3 {}
-T {Cc 20 um square, 0.6 pF, bottom plate on out} 1120 -610 0 0 0.2 0.2 {}
-T {Rz 84 squares of rhigh: the zero sits in the left half plane for phase margin} 1120 -590 0 0 0.2 0.2 {}
-T {Longer Rz costs margin at slow_cold, where rhigh is highest.} 1120 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1160 -480 0 0 {name=RZ w=0.5e-6 l=42e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 -510 0 0 {name=p62 lab=ld2}
-C {lab_pin.sym} 1160 -450 0 0 {name=p63 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1160 -360 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {Cc 17.5 um square, 0.46 pF, bottom plate on out: GBW 1.2 MHz at ss 85 C} 1120 -610 0 0 0.2 0.2 {}
+T {Rz 640 squares of rppd, 167 kOhm: the zero sits in the left half plane for phase margin} 1120 -590 0 0 0.2 0.2 {}
+T {rppd moves 10% over corners where rhigh moves twofold, so one Rz suits ss cold and ff hot} 1120 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 -480 0 0 {name=RZ[3:0] w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -510 0 0 {name=p62 lab=ld2,z1,z2,z3}
+C {lab_pin.sym} 1160 -450 0 0 {name=p63 lab=z1,z2,z3,zero}
+C {sg13g2_pr/cap_cmim.sym} 1160 -360 0 0 {name=CC model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 -390 0 0 {name=p64 lab=zero}
 C {lab_pin.sym} 1160 -330 0 0 {name=p65 lab=out}
 

@@ -31,34 +31,34 @@ C {lab_pin.sym} -140 -370 0 0 {name=p19 lab=rt}
 C {lab_pin.sym} -180 -340 0 0 {name=p20 lab=pcas}
 C {lab_pin.sym} -140 -310 0 0 {name=p21 lab=tail}
 C {lab_pin.sym} -140 -340 0 0 {name=p22 lab=vdd}
-T {pair at 50 nA a side: W/L 0.5, the op-amp pair density (4u/2u a side at 0.2 uA)} -200 -500 0 0 0 0.2 0.2 {}
-T {L tripled for area: 18 um2 a device, offset sigma 0.7 mV against the 40 mV drive} -200 -480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -240 0 0 {name=MRA l=6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair at 50 nA a side: W/L 1.7, the op-amp pair's current density, so gm/I tracks gm1 over corners} -200 -500 0 0 0 0.2 0.2 {}
+T {84 um2 a device, offset sigma near 0.3 mV against the 40 mV drive} -200 -480 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -240 0 0 {name=MRA l=7u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -270 0 0 {name=p23 lab=tail}
 C {lab_pin.sym} -180 -240 0 0 {name=p24 lab=vcm}
 C {lab_pin.sym} -140 -210 0 0 {name=p25 lab=da}
 C {lab_pin.sym} -140 -240 0 0 {name=p26 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -240 0 0 {name=MRB l=6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -240 0 0 {name=MRB l=7u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -270 0 0 {name=p27 lab=tail}
 C {lab_pin.sym} 20 -240 0 0 {name=p28 lab=vdiv}
 C {lab_pin.sym} 60 -210 0 0 {name=p29 lab=x}
 C {lab_pin.sym} 60 -240 0 0 {name=p30 lab=tail}
 T {SUBTRACTING MIRROR} -200 -140 0 0 0 0.3 0.3 {}
-T {w/l 1/80 keeps the diode above 4 Ut at 85 C, 80 um2 for 1% of the difference} -200 -100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 0 0 0 {name=MNA l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w/l 1/80 keeps the diode above 4 Ut at 85 C, 320 um2 for 0.5% of the difference} -200 -100 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 0 0 0 {name=MNA l=160u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -30 0 0 {name=p31 lab=da}
 C {lab_pin.sym} -180 0 0 0 {name=p32 lab=da}
 C {lab_pin.sym} -140 30 0 0 {name=p33 lab=vss}
 C {lab_pin.sym} -140 0 0 0 {name=p34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=MNX l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=MNX l=160u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -30 0 0 {name=p35 lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=p36 lab=da}
 C {lab_pin.sym} 60 30 0 0 {name=p37 lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=p38 lab=vss}
 T {UNIT REFERENCE} 240 -560 0 0 0 0.3 0.3 {}
-T {35 units at the units' drain level plus 8 diode units share the difference current} 240 -520 0 0 0 0.2 0.2 {}
-T {MLS lifts x one gate drop above nref, so the 35 stay saturated where nref is below 4 Ut} 240 -500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MR[34:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {41 units at the units' drain level plus 8 diode units share the difference current} 240 -520 0 0 0 0.2 0.2 {}
+T {MLS lifts x one gate drop above nref, so the 41 stay saturated where nref is below 4 Ut} 240 -500 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MR[40:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=p39 lab=x}
 C {lab_pin.sym} 260 0 0 0 {name=p40 lab=nref}
 C {lab_pin.sym} 300 30 0 0 {name=p41 lab=vss}

@@ -35,22 +35,22 @@ pmos("MRT", -160, -420, "rt", "pbias", "vdd", "vdd", "1u", "10u")
 pmos("MRTC", -160, -340, "tail", "pcas", "rt", "vdd", "1u", "2u")
 
 # REPLICA PAIR
-text(-200, -500, "pair at 50 nA a side: W/L 0.5, the op-amp pair density (4u/2u a side at 0.2 uA)")
-text(-200, -480, "L tripled for area: 18 um2 a device, offset sigma 0.7 mV against the 40 mV drive")
-pmos("MRA", -160, -240, "da", "vcm", "tail", "tail", "3u", "6u")
-pmos("MRB", 40, -240, "x", "vdiv", "tail", "tail", "3u", "6u")
+text(-200, -500, "pair at 50 nA a side: W/L 1.7, the op-amp pair's current density, so gm/I tracks gm1 over corners")
+text(-200, -480, "84 um2 a device, offset sigma near 0.3 mV against the 40 mV drive")
+pmos("MRA", -160, -240, "da", "vcm", "tail", "tail", "12u", "7u")
+pmos("MRB", 40, -240, "x", "vdiv", "tail", "tail", "12u", "7u")
 
 # SUBTRACTING MIRROR
 text(-200, -140, "SUBTRACTING MIRROR", 0.3)
-text(-200, -100, "w/l 1/80 keeps the diode above 4 Ut at 85 C, 80 um2 for 1% of the difference")
-nmos("MNA", -160, 0, "da", "da", "vss", "vss", "1u", "80u")
-nmos("MNX", 40, 0, "x", "da", "vss", "vss", "1u", "80u")
+text(-200, -100, "w/l 1/80 keeps the diode above 4 Ut at 85 C, 320 um2 for 0.5% of the difference")
+nmos("MNA", -160, 0, "da", "da", "vss", "vss", "2u", "160u")
+nmos("MNX", 40, 0, "x", "da", "vss", "vss", "2u", "160u")
 
 # UNIT REFERENCE
 text(240, -560, "UNIT REFERENCE", 0.3)
-text(240, -520, "35 units at the units' drain level plus 8 diode units share the difference current")
-text(240, -500, "MLS lifts x one gate drop above nref, so the 35 stay saturated where nref is below 4 Ut")
-nmos("MR[34:0]", 280, 0, "x", "nref", "vss", "vss", "0.5u", "80u")
+text(240, -520, "41 units at the units' drain level plus 8 diode units share the difference current")
+text(240, -500, "MLS lifts x one gate drop above nref, so the 41 stay saturated where nref is below 4 Ut")
+nmos("MR[40:0]", 280, 0, "x", "nref", "vss", "vss", "0.5u", "80u")
 nmos("MLS", 280, -240, "x", "x", "nref", "vss", "1u", "40u")
 nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "0.5u", "80u")
 
