@@ -43,15 +43,15 @@ C {lab_pin.sym} 460 -380 0 0 {name=p24 lab=tail}
 C {lab_pin.sym} 460 -350 0 0 {name=p25 lab=ld1}
 
 T {DEGENERATED MIRROR LOAD} 200 -240 0 0 0.3 0.3 {}
-T {300 squares of rhigh under each 1.5/6 device, 0.5 MOhm and 75 mV at tt:} 200 -210 0 0 0.2 0.2 {}
+T {300 squares of rhigh under each 3/3 device, 0.5 MOhm and 75 mV at tt:} 200 -210 0 0 0.2 0.2 {}
 T {the mirror's noise falls by (1 + gm R) squared, and M4 keeps 0.15 V of drain at ff hot with slow passives} 200 -190 0 0 0.2 0.2 {}
 T {0.9 pF across each resistor keeps the ld1 pole above the loop crossover} 200 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M3 l=6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M3 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 0 {name=p26 lab=ld1}
 C {lab_pin.sym} 420 -100 0 0 {name=p27 lab=ld1}
 C {lab_pin.sym} 460 -100 0 0 {name=p28 lab=vss}
 C {lab_pin.sym} 460 -70 0 0 {name=p29 lab=source_in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M4 l=6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M4 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -130 0 0 {name=p30 lab=ld2}
 C {lab_pin.sym} 220 -100 0 0 {name=p31 lab=ld1}
 C {lab_pin.sym} 260 -100 0 0 {name=p32 lab=vss}
@@ -74,14 +74,14 @@ T {30 unit sources give 3 uA, plain so that out reaches vdd - 0.3 V} 880 -610 0 
 T {self-cascode M5 and M5B, gates on ld2} 880 -590 0 0 0.2 0.2 {}
 T {M5 2/0.5: narrow and short, so ld2 sits at 0.25 V at fast_hot,} 880 -30 0 0 0.2 0.2 {}
 T {room for the degenerated mirror under it} 880 -10 0 0 0.2 0.2 {}
-T {M5B 13/2: lower threshold, midpoint near 0.09 V,} 880 10 0 0 0.2 0.2 {}
-T {so M5B cascodes M5} 880 30 0 0 0.2 0.2 {}
+T {M5B 9.75/1.5: lower threshold, midpoint near 0.09 V, and a third less gate on ld2 than 13/2,} 880 10 0 0 0.2 0.2 {}
+T {so M5B cascodes M5 and the Rz pole on ld2 stays clear of crossover} 880 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -500 0 0 {name=MP[29:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -530 0 0 {name=p54 lab=vdd}
 C {lab_pin.sym} 900 -500 0 0 {name=p55 lab=pbias}
 C {lab_pin.sym} 940 -500 0 0 {name=p56 lab=vdd}
 C {lab_pin.sym} 940 -470 0 0 {name=p57 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -220 0 0 {name=M5B l=2u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -220 0 0 {name=M5B l=1.5u w=9.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -250 0 0 {name=p58 lab=out}
 C {lab_pin.sym} 900 -220 0 0 {name=p59 lab=ld2}
 C {lab_pin.sym} 940 -220 0 0 {name=p60 lab=vss}
