@@ -13,8 +13,8 @@ LEAF_NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice)
 # private one under build/
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all setup schematics netlists cosim test signoff sim calibration clean
-all: netlists cosim
+.PHONY: all setup schematics netlists cosim cosim-scrambled test signoff sim calibration rules clean
+all: netlists cosim cosim-scrambled
 
 # Python packages of the measurement scripts and tests
 setup:
@@ -53,12 +53,28 @@ $(COSIM)/schwa_cal.so: rtl/schwa_cal.sv rtl/schwa_cal_cosim.v
 	test -f $(COSIM)/schwa_cal_cosim.so || { cat $(COSIM)/vlnggen.log; exit 1; }
 	mv $(COSIM)/schwa_cal_cosim.so $@
 
-# unit tests of the project's own measurement code, then the whole sign-off
+cosim-scrambled: $(COSIM)/schwa_cal_scrambled.so
+
+# The startup testbench's logic: a wrapper from bench/ sets every register
+# away from its reset state at time zero. vlnggen names the library after the
+# wrapper, and its object folder is apart from the product library's.
+$(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rtl/schwa_cal_cosim.v
+	@mkdir -p $(COSIM)
+	cd $(COSIM) && rm -rf schwa_cal_scrambled_obj_dir schwa_cal_scrambled.so && \
+	  ngspice vlnggen -- -Wall --x-initial 0 $(abspath bench/schwa_cal_scrambled.v) $(abspath rtl/schwa_cal.sv) $(abspath rtl/schwa_cal_cosim.v) > vlnggen_scrambled.log 2>&1 \
+	  || { cat vlnggen_scrambled.log; exit 1; }
+	test -f $@ || { cat $(COSIM)/vlnggen_scrambled.log; exit 1; }
+
+# unit tests of the project's own scripts, the kit-rule scripts on the drawn
+# core, then the drawn core's sign-off and the whole sign-off
 test: setup all
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory rules
+	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa.toml
 
 signoff: all
+	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa.toml
 
 # the main job: the whole circuit calibrating at the typical corner
@@ -70,6 +86,30 @@ BENCH  ?= calibration
 CORNER ?= tt
 sim: all
 	signoff sim signoff/schwa.toml $(BENCH) --corner $(CORNER)
+
+# own scripts for two of the kit's rules (LU.b and the wide-metal spaces) on
+# the drawn core; both run, and a missing layout fails
+CORE_GDS ?= $(BUILD)/layout/schwa_core.gds
+rules:
+	@test -f $(CORE_GDS) || { echo "no layout $(CORE_GDS)"; exit 1; }
+	@status=0; \
+	python3 checks/latchup_tap_reach.py $(CORE_GDS) || status=1; \
+	python3 checks/wide_metal_space.py $(CORE_GDS) || status=1; \
+	exit $$status
+
+# LAYOUT
+# The drawn core from its Magic script. Magic carries on past a script error,
+# so the GDS is removed first and a missing one fails the target.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+all: layout
+layout: $(BUILD)/layout/schwa_core.gds
+
+$(BUILD)/layout/schwa_core.gds: layout/schwa_core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/schwa_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

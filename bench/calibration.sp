@@ -42,9 +42,6 @@ Rg0 g0_src gain0 1k
 * after an open-loop phase; a tighter reltol carries them through.
 .options reltol=1e-4
 
-* The SR latch can start balanced at slow_cold, so it starts reset.
-.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}
-
 * DEVICE AND ADC LOAD
 Xdut vdd 0 sin vcm ibias en clk gain2 gain1 gain0 out done schwa_pga
 Xadc out vdd 0 schwa_adc_load

@@ -76,12 +76,12 @@ T {POWER-DOWN} 1120 -640 0 0 0.3 0.3 {}
 T {en low pulls pbias and pcas to vdd and sinks the input current to vss} 1120 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -500 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -530 0 0 {name=p45 lab=vdd}
-C {lab_pin.sym} 1140 -500 0 0 {name=p46 lab=en}
+C {lab_pin.sym} 1140 -500 0 0 {name=p46 lab=en_slow}
 C {lab_pin.sym} 1180 -500 0 0 {name=p47 lab=vdd}
 C {lab_pin.sym} 1180 -470 0 0 {name=p48 lab=pbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -380 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -410 0 0 {name=p49 lab=vdd}
-C {lab_pin.sym} 1140 -380 0 0 {name=p50 lab=en}
+C {lab_pin.sym} 1140 -380 0 0 {name=p50 lab=en_slow}
 C {lab_pin.sym} 1180 -380 0 0 {name=p51 lab=vdd}
 C {lab_pin.sym} 1180 -350 0 0 {name=p52 lab=pcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -180 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,16 +89,27 @@ C {lab_pin.sym} 1180 -210 0 0 {name=p53 lab=ibias}
 C {lab_pin.sym} 1140 -180 0 0 {name=p54 lab=en_b}
 C {lab_pin.sym} 1180 -180 0 0 {name=p55 lab=vss}
 C {lab_pin.sym} 1180 -150 0 0 {name=p56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -380 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -380 0 0 {name=MI1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -410 0 0 {name=p57 lab=vdd}
 C {lab_pin.sym} 1380 -380 0 0 {name=p58 lab=en}
 C {lab_pin.sym} 1420 -380 0 0 {name=p59 lab=vdd}
 C {lab_pin.sym} 1420 -350 0 0 {name=p60 lab=en_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=MI2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -210 0 0 {name=p61 lab=en_b}
 C {lab_pin.sym} 1380 -180 0 0 {name=p62 lab=en}
 C {lab_pin.sym} 1420 -180 0 0 {name=p63 lab=vss}
 C {lab_pin.sym} 1420 -150 0 0 {name=p64 lab=vss}
+T {0.15/4 inverters release the switches over 4 ns to 8 ns at tt, not on the en buffer's 0.24 ns edge, which stalled the solver} 1380 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -380 0 0 {name=MI3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -410 0 0 {name=p71 lab=vdd}
+C {lab_pin.sym} 1540 -380 0 0 {name=p72 lab=en_b}
+C {lab_pin.sym} 1580 -380 0 0 {name=p73 lab=vdd}
+C {lab_pin.sym} 1580 -350 0 0 {name=p74 lab=en_slow}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -180 0 0 {name=MI4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -210 0 0 {name=p75 lab=en_slow}
+C {lab_pin.sym} 1540 -180 0 0 {name=p76 lab=en_b}
+C {lab_pin.sym} 1580 -180 0 0 {name=p77 lab=vss}
+C {lab_pin.sym} 1580 -150 0 0 {name=p78 lab=vss}
 
 T {WIRE LOADS} 1640 -640 0 0 0.3 0.3 {}
 T {estimated wire loads; pbias and pcas run across the core} 1640 -610 0 0 0.2 0.2 {}

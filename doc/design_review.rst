@@ -136,11 +136,10 @@ Second reading of the plan
        reversed trim unit.
      - blocks offset_mismatch
      - The replica is driven by vcm/10 (about 40 mV) from an rhigh divider,
-       its devices are 3/6 (18 um2 each, about 0.73 mV of offset sigma with
-       the kit's PMOS matching, under 2% of the drive), and the difference
-       current is divided down to the 1 nA unit in the mirrors. Over 20 seeds
-       at tt the step ran from 0.408 mV to 0.446 mV and the span from
-       12.84 mV to 13.96 mV.
+       and the difference current is divided down to the 1 nA unit in the
+       mirrors. Its devices are now 12/7 (84 um2 each, about 0.3 mV of
+       offset sigma, under 1% of the drive), at the op-amp pair's current
+       density so that the step follows gm1 over corners.
      - rows trim_step_mismatch and trim_span_mismatch of the project's
        configuration (trim bench, 20 seeds at tt and slow_cold);
        offset_mismatch
@@ -158,7 +157,92 @@ Second reading of the plan
      - The loop rows can pass without the extracted core, and the loop bench
        named the op-amp alone, leaving out the trim DAC's load.
      - risks phase_margin
-     - The loop bench instantiates the whole core with its trim DAC. A
-       configuration of kind analog for schwa_core with the dc_gain,
-       phase_margin, stability and gbw rows comes with the drawn core.
-     - loop bench; the analog configuration is on the pending list
+     - The loop bench instantiates the whole core with its trim DAC, and
+       the core's cell now carries its layout, so every row of the main
+       configuration runs on the extracted core. The core's own
+       configuration of kind analog holds the core_gbw row on the core
+       alone.
+     - loop bench on the extracted core; core_gbw of the core's
+       configuration
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at crossings of the specification's ranges and
+over more mismatch draws. C1 to C3 were measured, and C4 to C7 were worked
+from the netlists. Five corners are now locked, adding slow_hot (ss,
+1.08 V, 85 C, slow passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C,
+slow passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - C1
+     - At slow_hot the GBW was 0.891 MHz, because the pair's weak-inversion
+       gm falls as 1/T at a fixed tail current while the slow MIM raises Cc.
+     - blocks gbw
+     - Cc cut from 0.61 pF to 0.46 pF (17.5 um square). The tail current
+       was kept, because the trim step is the replica's current over gm1.
+       Rz moved to rppd to hold the margin at both ends (see C2).
+     - gbw and core_gbw at slow_hot on the extracted core
+   * - C2
+     - At fast_hot_slow_passives the mirror output device sat at 37 mV of
+       drain voltage, so the loop gain was 60.4 dB, the GBW 0.63 MHz and
+       the gain error -1.26%. The degeneration drop followed the resistor
+       corner and the second stage's gate level the MOS corner.
+     - blocks dc_gain, gbw, gain_error
+     - Degeneration cut from 840 to 300 squares of rhigh (75 mV at tt), so
+       the mirror output keeps about 0.15 V whichever way MOS and passives
+       move. The mirror is 3/3 for its pole, and the upper second-stage
+       device 9.75/1.5 for less capacitance on ld2.
+     - dc_gain, gbw and gain_error at fast_hot_slow_passives on the
+       extracted core; the crossings table in the design notes
+   * - C3
+     - In a 20-seed draw other than the project's, 2 of 20 calibration runs
+       at tt stopped with "timestep too small" at the enable edge.
+     - blocks offset_mismatch for those draws
+     - SEE_C3_FIX
+     - two more 20-seed draws at tt, outside CI, with their counts and
+       offset range in the README
+   * - C4
+     - The pre-trim offset sigma is 0.47 mV, so no seed asked the search for
+       more than about 1.5 mV, and the trim's reach was never shown.
+     - risks offset
+     - None needed in the circuit. A testbench source between the input
+       select and the pair's gate injects -10 mV and +10 mV.
+     - own row calibration_range, every corner
+   * - C5
+     - The sequencer resets only while en is low, and the co-simulation
+       started with its registers at zero, so a power-up with en high
+       passed in simulation for a reason that silicon does not share.
+     - risks offset
+     - en low until vdd is in range is a port condition. The startup
+       testbench ramps vdd in 20 us with clk running and en low, raises en
+       20 us later, and starts the logic away from its reset state from a
+       bench-only co-simulated library. The SR latch's nodeset was removed
+       from the calibration testbench.
+     - own row startup, every corner
+   * - C6
+     - A long overload toward the top rail was expected to leave about 2 ms
+       of memory on the mirror's bypass capacitors.
+     - degrades
+     - None needed. Once out leaves the rail the bypass capacitor
+       discharges through its resistor in microseconds, since R C is
+       0.45 us with the mended 0.5 MOhm degeneration.
+     - own stretch row overload_recovery (at most 100 us), every corner
+   * - C7
+     - At gain 1 the pair's input equals out, so the pair's common-mode
+       range, not the output stage, sets the signal range.
+     - degrades
+     - The smaller degeneration lowers the bottom of the range at gain 1.
+       The top at gain 1 stays at the pair's common-mode limit, and each
+       gain's range is stated in the README.
+     - own stretch rows signal_range_bottom and signal_range_headroom at
+       gains 1, 2, 4 and 16, tt and slow_cold
+

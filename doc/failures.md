@@ -69,3 +69,37 @@ With 1 pF cap_cmim across each mirror degeneration resistor, the calibration tes
 ## Gain-2 margin after the pair was widened
 
 The pair widened for 1/f noise (2 fingers of 8.4/5.25 a side) puts about 0.3 pF of gate capacitance on inn. At gain 2 it meets the 1.75 MOhm tap resistance, and with the planned 0.1 pF lead capacitor the phase margin at fast_hot fell to 57 degrees, 2 degrees above the limit. The ladder's lead capacitor is now 0.2 pF (11.55 um square), which gives 71.5 degrees there and 82.6 degrees at tt.
+
+## Mirror drain squeezed when MOS and passives part
+
+At ff, 1.32 V, 85 C with slow passives, the mirror output device sat at 37 mV of drain voltage. Its 1.4 MOhm rhigh degeneration dropped 0.23 V, following the resistor corner, while the second stage's gate level (ld2) fell to 0.25 V with the fast MOS. The loop gain at gain 1 was 60.4 dB, the GBW 0.63 MHz and the gain error -1.26%. The degeneration is now 300 squares (0.5 MOhm, 75 mV at tt), so the mirror output keeps about 0.15 V at that corner, and the loop gain there is 78.5 dB on the schematic. The mirror's noise is degenerated less, and input noise at gain 16 rose by about 4 nV/rtHz at tt.
+
+## GBW under 1 MHz at slow and hot
+
+At ss, 1.08 V, 85 C with slow passives the GBW was 0.89 MHz, because the pair's weak-inversion gm falls as 1/T at a fixed tail current while the slow MIM raises Cc. Cc is now 17.5 um square (0.46 pF), which gives 1.22 MHz there on the schematic. The tail current was kept, because the trim step is the replica's current over gm1 and would have moved with it.
+
+## Nulling resistor against two corners
+
+With Cc cut to 0.46 pF, the rhigh nulling resistor could not serve both ends. At 84 squares the margin at fast_hot was 56.7 degrees, and at 120 squares the zero fell below crossover at slow_cold (36.6 degrees), because rhigh moves twofold between those corners. Rz is now 640 squares of rppd (167 kOhm), which moves about 10% over corners, in four series bars of 80 um. The margin at gain 1 is 69.5 degrees or more at every corner on the schematic.
+
+## Mirror pole after drawing
+
+The first drawn core lost 9 to 10 degrees of margin against the schematic, 54.4 degrees at fast_hot. The mirror pole sat near the crossover, with the trim groups' wiring hanging on ld1 and ld2 through the on switches. The mirror devices are now 3/3 in place of 1.5/6 (same gate area, gm up by about half), and the upper second-stage device is 9.75/1.5 in place of 13/2, which takes a third of the gate capacitance off ld2 and moves the pole of Rz with that node away from crossover. Loop gain fell by about 3 dB, to 75.3 dB at fast_hot.
+
+## Trim step spread over corners
+
+With the mended op-amp, the trim step ran from 0.405 mV at slow_cold to 0.482 mV at fast_hot with slow passives, and one slow_cold seed of 20 gave a span of 11.91 mV. The replica pair ran at 3.5 times the op-amp pair's current density, so its gm over current did not follow gm1 over temperature. The replica is now 12/7 (the op-amp pair's density), and 41 units sit at the reference's drain level, which gives 0.413 mV to 0.477 mV. Halving the replica's drive was tried first and made things worse, because the subtracting mirror's drain-voltage error grows with the side current against the difference.
+
+## Enable edge stalled the transient solver
+
+In a 20-seed draw at tt other than the project's, two calibration runs stopped with "timestep too small" at 20.0055 us, right after rhigh "vmax" warnings. That is the instant when the kit buffer in front of schwa_bias switches. Its output swings in 0.24 ns (10% to 90%), because its only load was four minimum-size gates, and the bias's power-down switches let go of pbias, pcas and ibias on that edge. The rhigh warning means a Newton iterate ran past 1e10 V on one of the weakly held rhigh strings (the trim DAC divider, the mirror degeneration, the bias input resistor).
+
+We ran the committed circuit (commit 6ea7f5c) to 20.2 us at tt over 100 mismatch seeds (90001 to 90100). One seed stopped at the same instant, and six more, as well as the nominal die, cut the step to 2 fs to 4 fs there. schwa_bias now makes its own slow enable from two 0.15/4 inverters, which release the switches over about 4 ns (en_b) and 8 ns (en_slow) at tt. On the same 100 seeds no run stopped, no step fell below 0.9 ps and no rhigh warning appeared.
+
+Note that the long inverters' own gate-drain capacitance lifts en_b to about 1.6 V and pulls en_slow to about -0.2 V for a few nanoseconds at the edge. Both nodes drive only gates. Note also that the mended op-amp and trim DAC (commit b0e47e5) did not stall in 100 seeds with either bias, so on the present core the change is margin against this failure rather than a measured cure.
+
+## Latch nodeset on a missing node
+
+The calibration testbench set `.nodeset` on xdut.xcomp.q and xdut.xcomp.qb. The comparator's q port is the net dec one level up, so ngspice ignored the first half with a warning, and only qb was ever set. We removed the nodeset.
+
+Without it the operating point leaves the SR latch balanced (dec near 0.55 V) at tt and slow_cold and in 24 of the 40 mismatch seeds there, until the first strobe sets it. Nothing reads dec before that strobe, so the search is not affected. Every corner and all 40 seeds still calibrate, with the offset between -0.20 mV and 0.25 mV, and the startup testbench, which ramps the supply from zero, calibrates without it at every corner.
