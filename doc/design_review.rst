@@ -207,7 +207,11 @@ slow passives).
      - In a 20-seed draw other than the project's, 2 of 20 calibration runs
        at tt stopped with "timestep too small" at the enable edge.
      - blocks offset_mismatch for those draws
-     - SEE_C3_FIX
+     - The kit buffer in front of the bias released its power-down switches
+       in 0.24 ns, and Newton iterates on the rhigh strings ran away at that
+       edge. The bias now makes its own slow enable through 0.15/4
+       inverters, so the switches let go over 4 to 8 ns. On 100 seeds run
+       to 20.2 us, the old bias stopped once, and the new one never.
      - two more 20-seed draws at tt, outside CI, with their counts and
        offset range in the README
    * - C4
