@@ -1,5 +1,6 @@
 """Layers of the IHP SG13G2 kit by name, and the top cell of a GDS, for the own rule checks."""
 
+import argparse
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -74,3 +75,10 @@ def region(layout, top, layers, name):
 def fail(error):
     print(f"error: {error}", file=sys.stderr)
     sys.exit(2)
+
+
+def gds_arguments(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="top cell, where the file has several")
+    return parser.parse_args()

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """LU.b: every part of an N+ area outside an N-well lies within 20 um of a substrate tie."""
 
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from kit_layers import CheckError, fail, layer_map, open_top, region
+from kit_layers import CheckError, fail, gds_arguments, layer_map, open_top, region
 
 REACH_UM = 20.0
 
@@ -53,10 +52,7 @@ def uncovered(path, cell=None, reach_um=REACH_UM):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell, where the file has several")
-    arguments = parser.parse_args()
+    arguments = gds_arguments(__doc__)
 
     try:
         pieces, areas, ties, dbu = uncovered(arguments.gds, arguments.cell)

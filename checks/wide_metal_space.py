@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Space beside wide lines on Metal1 to Metal5 and TopMetal2."""
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from kit_layers import CheckError, fail, layer_map, open_top, region
+from kit_layers import CheckError, fail, gds_arguments, layer_map, open_top, region
 
 # RULES
 # name, layers, line wider than (um), parallel run above (um), least space (um)
@@ -62,10 +61,7 @@ def edge_key(edge):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="top cell, where the file has several")
-    arguments = parser.parse_args()
+    arguments = gds_arguments(__doc__)
 
     try:
         found, dbu = violations(arguments.gds, arguments.cell)

@@ -25,48 +25,80 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `make test` run, which is `signoff run signoff/schwa.toml` whole, in a clean clone of commit b6cf44e with CI's command (`bash .ci/run`) on 2026-12-25. The same command on commit 360c080, which changed only documents, gave the same table to the last digit, because every seed is fixed. It ended SIGNOFF OPEN: every row that has a testbench is met, and the open items are on signoff/pending. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives) and fast_hot (ff, 1.32 V, 85 C, fast passives), and the mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from one CI run (`bash .ci/run` in a clean clone of commit 1a447a0, with an empty HOME, on 2026-12-25), whose `make test` runs `signoff run` on both configurations. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". The core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction, core_gbw and its planted fault). The main configuration ended SIGNOFF OPEN: every row that has a testbench is met at the five corners, and the open items (the model, the logic's testbenches and flow) are on signoff/pending. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
-| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.022 ms (tt 2.020 ms) | slow_cold | calibration |
+| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.021 ms (tt 2.013 ms) | slow_hot | calibration |
 | Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.71 uW | tt | calibration |
-| Loop gain at gain 1, ladder loading | at least 70 dB | 73.9 dB | fast_hot | loop |
-| Phase margin, gain 1 | at least 55 deg | 67.2 deg | fast_hot | loop |
-| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 71.5 deg (gain 2) | fast_hot | loop |
-| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.10 MHz | fast_hot | loop |
-| Offset after calibration, nominal die | within 1 mV | -0.151 mV | tt | calibration |
-| Offset after calibration, 20 seeds | within 1 mV | 0.220 mV | tt, seed 16 | calibration |
-| Pre-trim offset, sigma of 20 seeds | reported | 0.47 mV | tt | calibration |
-| Gain error at gain 16 | within 1% | -0.33% | fast_hot | gain |
-| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 149.1 nV/rtHz | fast_hot | noise |
-| Ladder resistance | at least 4 MOhm | 5.03 MOhm (tt 7.67) | fast_hot | ladder |
-| Trim span each side of mid code | at least 12 mV | 12.93 mV | slow_cold | trim |
-| Trim step | 0.3 mV to 0.5 mV | 0.485 mV (tt 0.440) | fast_hot | trim |
-| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.384 mV to 0.448 mV | tt, slow_cold | trim |
-| Trim span, 20 seeds (own row) | at least 12 mV | 12.08 mV | slow_cold, seed 13 | trim |
+| Loop gain at gain 1, ladder loading | at least 70 dB | 75.3 dB | fast_hot | loop |
+| Phase margin, gain 1 | at least 55 deg | 62.2 deg | fast_hot | loop |
+| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 69.5 deg (gain 2) | fast_hot | loop |
+| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.21 MHz | slow_hot | loop |
+| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.21 MHz | slow_hot | core_loop |
+| Offset after calibration, nominal die | within 1 mV | 0.114 mV | fast_hot | calibration |
+| Offset after calibration, 20 seeds | within 1 mV | 0.228 mV | slow_cold, seed 3 | calibration |
+| Pre-trim offset, sigma of 20 seeds | reported | 0.46 mV | tt | calibration |
+| Gain error at gain 16 | within 1% | -0.32% | fast_hot | gain |
+| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 167.6 nV/rtHz (missed) | slow_hot | noise |
+| Ladder resistance | at least 4 MOhm | 5.03 MOhm | fast_hot | ladder |
+| Trim span each side of mid code | at least 12 mV | 12.99 mV | slow_cold | trim |
+| Trim step | 0.3 mV to 0.5 mV | 0.476 mV (tt 0.436) | fast_hot_slow_passives | trim |
+| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.401 mV to 0.449 mV | tt, slow_cold | trim |
+| Trim span, 20 seeds (own row) | at least 12 mV | 12.61 mV | slow_cold, seed 2 | trim |
 | Gains not delivered at their code (own row) | 0 | 0 | every corner | calibration |
+| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | 0.216 mV | fast_hot, +10 mV | calibration_range |
+| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | 0.114 mV | fast_hot | startup |
+| Overload recovery at gain 16 (own stretch row) | at most 100 us | 29.7 us | fast_hot_slow_passives | overload |
+| Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.143 V | tt, gain 16 | signal_range |
+| vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.463 V (missed, gain 1) | slow_cold | signal_range |
 | Model GBW against the transistors, gm2/gm1 | within 20%, at least 10 | not built | | model |
 | RTL bench, reset test, logic flow | 0 failures, 0 unknowns, no violation or negative slack | not built | | rtl, flow |
 
-The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
+Two stretch rows are missed, and both are written down here rather than eased:
+
+- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 156.0 at fast_hot (142.4 at tt). The ladder's tap resistance is the largest single term, and the smaller mirror degeneration that keeps the first stage's levels at fast_hot_slow_passives added about 4 nV/rtHz.
+- At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.40 V at tt and 0.46 V at slow_cold.
+
+One calibration run at tt took 98 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). The whole CI run took 15.7 minutes on 8 cores (116 minutes of CPU). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
 
-One calibration run at tt took 64 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`), and slow_cold and fast_hot took 69 s and 63 s. The whole sign-off run took 7.5 minutes on 8 cores (57 minutes of CPU). At tt the search settled on code 30, and at slow_cold on code 29.
+### Signal range and overload
 
-Note that the stretch rows have little room. Noise at fast_hot is 0.9 nV under its limit, and the trim span over 20 seeds at slow_cold is 0.08 mV over its limit.
+The signal range is the output span over which the incremental gain stays within 1% of nominal, from a DC sweep of sin (signal_range testbench, same CI run):
+
+| Gain | tt | slow_cold |
+|---|---|---|
+| 1 | 0.138 V to 0.805 V | 0.112 V to 0.617 V |
+| 2 | 0.079 V to 1.149 V | 0.056 V to 0.835 V |
+| 4 | 0.097 V to 1.101 V | 0.069 V to 1.023 V |
+| 16 | 0.143 V to 1.051 V | 0.105 V to 0.966 V |
+
+At gains 2 to 16 the output stage sets the range, which runs from under 0.15 V to above vdd - 0.3 V at both corners. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold.
+
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same CI run). The mirror's bypass capacitors discharge through 0.5 MOhm in microseconds once out leaves the rail, so no millisecond memory remains.
+
+### Mismatch draws outside CI
+
+Two more 20-seed draws of the calibration testbench at tt, run outside CI on the schematic of commit ab47ef2 (`signoff sim signoff/schwa.toml calibration --corner tt --samples 20 --seed S --schematic` with S = 21 and S = 8), completed 20 of 20 runs each. The offsets after calibration ran from -0.170 mV to 0.211 mV and from -0.188 mV to 0.265 mV.
+
+### Layout
+
+The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators (about 130,000 um2). The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. `make rules` runs the project's own LU.b and wide-metal spacing scripts on its GDS (no violation in the CI run).
+
+![schwa_core layout](doc/schwa_core_layout.png)
 
 ## Set-up
 
-On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, Verilator, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`), two commands do all the set-up:
+On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, Verilator, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`), two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make calibration` | installs the Python packages, builds the netlists and the co-simulated logic, and runs the whole circuit's calibration testbench at tt, printing its figures |
-| `make test` | the same set-up, then the unit tests of the project's measurement code and `signoff run signoff/schwa.toml` whole |
+| `make test` | the same set-up and the drawn core's GDS, then the unit tests, the kit-rule scripts on the core, `signoff run signoff/schwa_core.toml` and `signoff run signoff/schwa.toml` whole |
 
-`signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the three corners and the 20 mismatch seeds, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Ports
 
@@ -76,13 +108,15 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | sin | input | sensor input |
 | vcm | input | 0.4 V common mode and the ladder's foot, from a source under 500 Ohm |
 | ibias | input | 1 uA flowing into the pin |
-| en | input | enable; low powers everything down and clears the trim |
+| en | input | enable; low powers everything down and clears the trim. en must stay low until vdd is in range (1.08 V to 1.32 V) |
 | clk | input | 100 kHz calibration clock |
 | gain2, gain1, gain0 | input | codes 0 to 4 select gains 1, 2, 4, 8 and 16; codes 5 to 7 select 16 |
 | out | output | vcm + G (sin - vcm) |
 | done | output | high once the trim is set and the amplifier is in closed loop |
 
-The output spans 0.15 V to vdd - 0.3 V, so at gain 16 the input range is vcm - 15 mV to vcm + 23 mV at 1.08 V.
+At gains 2 to 16 the output spans 0.15 V to vdd - 0.3 V or more, so at gain 16 the input range is vcm - 15 mV to vcm + 23 mV at 1.08 V. At gain 1 the pair's common-mode range stops the output near 0.62 V at slow_cold (see Results).
+
+The startup testbench runs clk during the supply ramp, because the co-simulated logic sees no falling en and takes its reset from a clk edge while en is low.
 
 ## Calibration
 
@@ -93,28 +127,30 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 | Folder | Contents |
 |---|---|
 | circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
+| layout/ | the Magic script that draws schwa_core |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
-| bench/ | one ngspice testbench per figure group, the ADC load, and the calibration figures script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the op-amp pre-sizing and the design notes |
-| tests/ | unit tests of the measurement code |
+| bench/ | one ngspice testbench per figure group, the ADC load, the calibration figures script, and the start-up testbench's logic wrapper |
+| checks/ | own scripts for the kit's LU.b and wide-metal spacing rules |
+| signoff/ | the sign-off configurations (whole circuit, drawn core, and the crossings outside CI), the locked limits and the pending list |
+| doc/ | the design review, the op-amp pre-sizing, the design notes and the crossings table |
+| tests/ | unit tests of the measurement code and the kit-rule scripts, and the planted faults |
 
 ## Operating point
 
-Supply current by branch at tt, from the operating point that the gain testbench lists in `operating_point.txt` (same run as the results, out at vcm, trim code 32):
+Supply current by branch at tt, from the operating point that the gain testbench lists in `operating_point.txt`, in a run on the schematic of commit ab47ef2 (`signoff sim signoff/schwa.toml gain --corner tt --schematic`, out at vcm, trim code 32), because the extracted core renumbers its devices:
 
 | Branch | Current |
 |---|---|
 | Bias input (the 1 uA is drawn from vdd by the testbench) | 1.000 uA |
-| Bias PMOS reference leg | 0.101 uA |
-| Bias cascode leg | 0.101 uA |
+| Bias PMOS reference leg | 0.100 uA |
+| Bias cascode leg | 0.100 uA |
 | Op-amp tail, 4 sources | 0.373 uA |
-| Pair, each side | 0.184 uA and 0.189 uA |
-| Mirror, each side | 0.154 uA and 0.152 uA |
-| Second stage | 3.086 uA |
+| Pair, each side | 0.188 uA and 0.185 uA |
+| Mirror, each side | 0.152 uA and 0.155 uA |
+| Second stage | 3.08 uA |
 | Replica tail | 0.100 uA |
-| Trim unit, each of 63 (drawn from the mirror nodes, inside the tail current) | 1.04 nA |
-| Half-step unit (to vdd while follow is low) | 1.14 nA |
-| Total from vdd | 4.76 uA, 5.71 uW |
+| Trim unit, each of 63 (drawn from the mirror nodes, inside the tail current) | 1.06 nA |
+| Half-step unit (to vdd while follow is low) | 1.16 nA |
+| Total from vdd, from the calibration testbench | 4.76 uA, 5.71 uW |
 
 The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).
