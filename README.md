@@ -25,7 +25,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from one CI run (`bash .ci/run` in a clean clone of commit 1a447a0, with an empty HOME, on 2026-12-25), whose `make test` runs `signoff run` on both configurations. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". The core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction, core_gbw and its planted fault). The main configuration ended SIGNOFF OPEN: every row that has a testbench is met at the five corners, and the open items (the model, the logic's testbenches and flow) are on signoff/pending. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from one CI run (`bash .ci/run` in a clean clone of commit 1a447a0, with an empty HOME, on 2026-12-25), whose `make test` runs `signoff run` on both configurations. The same command on commit 14306fd, which changed only the kit-rule scripts' argument parsing and documents, gave the same tables to the last digit in 14.7 minutes, because every seed is fixed. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". The core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction, core_gbw and its planted fault). The main configuration ended SIGNOFF OPEN: every row that has a testbench is met at the five corners, and the open items (the model, the logic's testbenches and flow) are on signoff/pending. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
