@@ -111,5 +111,14 @@ $(BUILD)/layout/schwa_core.gds: layout/schwa_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/schwa_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
+# LONG RECORDS
+# Outside CI: 1000 model draws of the offset before and after trim at tt and
+# slow_cold, against the 20 seeds of the last whole sign-off run in this tree
+SPEC ?= $(BUILD)/signoff/schwa/spec
+RUN  ?= the last whole signoff run in this tree
+.PHONY: offset-record
+offset-record:
+	python3 model/offset_record.py --spec $(SPEC) --out doc --run "$(RUN)"
+
 clean:
 	rm -rf $(BUILD)
