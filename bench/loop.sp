@@ -73,4 +73,7 @@ echo "a0_db = $&a0_db"
 echo "pm_deg = $&pm_deg"
 echo "fu_mhz = $&fu_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+
+* loop gain and phase for the datasheet's plot
+wrdata loop.dat loop_db loop_phase
 .endc

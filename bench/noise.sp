@@ -30,5 +30,11 @@ echo "vn_10k_nv = $&vn_10k_nv"
 
 * every device's contribution at 10 kHz, kept beside the log
 print all > noise_contributions.txt
+
+* input noise spectrum for the datasheet's plot
+* The spectra are the plot before the integrated one that is left current.
+noise v(out) Vsin dec 10 1 1meg
+setplot previous
+wrdata noise_spectrum.dat inoise_spectrum
 .endc
 .end

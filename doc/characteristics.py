@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Types out the datasheet's characteristics and model tables from a whole signoff run:
+usage characteristics.py SPEC_FOLDER"""
+
+import csv
+import pathlib
+import re
+import sys
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_hot_slow_passives")
+
+# row, words, the at value to keep (None for all)
+ROWS = [
+    ("power", "Supply power, every gain", None),
+    ("ready_time", "Calibration done and out within 0.1% at gain 16, from en", None),
+    ("dc_gain", "Open-loop DC gain, ladder loading", "gain=1"),
+    ("gbw", "Gain-bandwidth product, abs(T) f at 100 kHz", "gain=1"),
+    ("phase_margin", "Phase margin, gain 1", "gain=1"),
+    ("stability", "Phase margin, gain 2", "gain=2"),
+    ("stability", "Phase margin, gain 16", "gain=16"),
+    ("gain_error", "Gain error, gain 16", None),
+    ("offset", "Input offset after calibration, nominal die", None),
+    ("noise", "Input noise at 10 kHz, gain 16 (.noise estimate)", None),
+    ("ladder_resistance", "Feedback ladder resistance", None),
+    ("trim_step", "Trim step, referred to the input", None),
+    ("trim_span", "Trim span each side of mid code", None),
+    ("calibration_range", "Offset after calibration, 10 mV injected", None),
+    ("startup", "Offset after calibration from a supply ramp", None),
+    ("overload_recovery", "Overload recovery to 0.1%, gain 16", None),
+    ("acquisition", "Acquisition to 0.5 LSB of 12 bits, gain 1", "gain=1"),
+    ("acquisition", "Acquisition to 0.5 LSB of 12 bits, gain 16", "gain=16"),
+]
+
+
+
+def read_values(spec):
+    path = spec / "values.csv"
+    if not path.is_file():
+        sys.exit(f"characteristics: no {path}")
+    values = {}
+    for row in csv.DictReader(path.open()):
+        values.setdefault(row["row"], []).append(row)
+    return values
+
+
+def corner_of(where):
+    return max((c for c in CORNERS if where == c or where.startswith(c + " ")), key=len, default=None)
+
+
+def characteristics(values):
+    lines = ["| Characteristic | Min | Typ (tt) | Max | Unit |", "|---|---|---|---|---|"]
+    for row, words, at in ROWS:
+        entries = [e for e in values.get(row, []) if "sample" not in e["where"]
+                   and (at is None or e["where"].endswith(at)) and corner_of(e["where"])]
+        if not entries:
+            lines.append(f"| {words} | not run | | | |")
+            continue
+        numbers = [float(e["value"]) for e in entries]
+        typical = sorted(float(e["value"]) for e in entries if corner_of(e["where"]) == "tt")
+        typical = " to ".join(dict.fromkeys(f"{t:.4g}" for t in (typical[0], typical[-1])))
+        lines.append(f"| {words} | {min(numbers):.4g} | {typical} | {max(numbers):.4g} | {entries[0]['unit']} |")
+    return lines
+
+
+def model_table(spec):
+    rows = {}
+    for corner in CORNERS:
+        log = spec / "model" / corner / "command.log"
+        text = log.read_text() if log.is_file() else ""
+        rows[corner] = {m.group(1): float(m.group(2))
+                        for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", text, flags=re.M)}
+    lines = ["| Corner | GBW model / transistors (MHz) | Error (%) | gm2/gm1 | A0 model / transistors (dB) "
+             "| PM model / transistors (deg) | Gain error, gain 16 (%) | Noise (nV/rtHz) | Trim step (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, figures in rows.items():
+        if not figures:
+            lines.append(f"| {corner} | not run | | | | | | | |")
+            continue
+        lines.append(
+            f"| {corner} | {figures['gbw_mhz']:.3f} / {figures['loop_gbw_mhz']:.3f} | {figures['gbw_error_pct']:.1f} "
+            f"| {figures['gm_ratio']:.2f} | {figures['a0_db']:.1f} / {figures['loop_a0_db']:.1f} "
+            f"| {figures['pm_deg']:.1f} / {figures['loop_pm_deg']:.1f} | {figures['gain_error_pct']:.3f} "
+            f"| {figures['vn_10k_nv']:.1f} | {figures['lsb_mv']:.3f} |")
+    return lines
+
+
+if __name__ == "__main__":
+    folder = pathlib.Path(sys.argv[1])
+    print("\n".join(characteristics(read_values(folder))))
+    print()
+    print("\n".join(model_table(folder)))
