@@ -14,36 +14,49 @@ module schwa_cal (
 );
 
   // TIMING
-  localparam int unsigned STARTUP = 8;
+  localparam int unsigned SYNC_STAGES = 2;
+  localparam int unsigned STARTUP = 8;            // clocks from en, synchroniser included
   localparam int unsigned BIT_CLOCKS = 32;
   localparam int unsigned FOLLOWER_CLOCKS = 8;
   localparam int unsigned BITS = 6;
 
+  logic [SYNC_STAGES-1:0] enable_sync;
+  logic       run;            // en, released on a clock edge
   logic [2:0] bit_count;      // bits decided, MSB first
   logic [4:0] phase;          // clock within the bit or the start-up
   logic       searching;
   logic       open_loop;
 
+  // ENABLE SYNCHRONISER
+  // en clears every register at once, but its release reaches the sequencer
+  // only through these two stages. Until run rises the sequencer reloads its
+  // reset state on each edge, so a release of en inside a flip-flop's
+  // recovery window cannot move it, and every register leaves reset on the
+  // same edge.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      enable_sync <= '0;
+    else
+      enable_sync <= {enable_sync[SYNC_STAGES-2:0], 1'b1};
+  end
+
+  assign run = enable_sync[SYNC_STAGES-1];
+
   // SEQUENCER
-  // Every register and every output resets to zero. The co-simulation
-  // starts with registers and outputs at zero and sees no negedge of en when
-  // en is already low at time zero, so this is the only reset state it is
-  // sure to begin in.
+  // Every register and every output resets to zero. The co-simulation sees
+  // no negedge of en when en is already low at time zero, so a clock edge
+  // with en low resets as well.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      bit_count <= '0;
-      phase     <= '0;
-      searching <= 1'b0;
-      open_loop <= 1'b0;
-      strobe    <= 1'b0;
-      done      <= 1'b0;
-      trim      <= '0;
+      {bit_count, phase, searching, open_loop, strobe, done, trim} <= '0;
+    end else if (!run) begin
+      {bit_count, phase, searching, open_loop, strobe, done, trim} <= '0;
     end else if (!done) begin
       phase  <= phase + 5'd1;
       strobe <= 1'b0;
 
       if (!searching) begin
-        if (phase == 5'(STARTUP - 1)) begin
+        if (phase == 5'(STARTUP - SYNC_STAGES - 1)) begin
           searching      <= 1'b1;
           phase          <= '0;
           trim[BITS - 1] <= 1'b1;
