@@ -52,8 +52,8 @@ Plan findings
        resized for noise has 11.4 to 11.5 (tail 0.37 uA, Cc 0.61 pF, Rz of
        84 squares), and its simulated margin at gain 1 is 67 degrees or
        more at every corner, so we kept it.
-     - loop bench at gain 1, every corner (schematic until the core is drawn);
-       gm_ratio waits for the model
+     - loop bench at gain 1 on the extracted core, every corner; gm_ratio
+       of the model bench (11.5 to 11.7 at the five corners, see M1)
    * - R4
      - Keep-or-clear search truncates, and 1 nA units of 5% mismatch add
        MSB nonlinearity.
@@ -103,7 +103,9 @@ Plan findings
        crosses unity 14% to 18% lower.
      - risks model_gbw
      - gbw_mhz is read as abs(T) f at 100 kHz, fu_mhz printed apart.
-     - loop bench prints both; the model bench is not built yet
+     - loop bench prints both, and the model bench compares its
+       gm1/(2 pi Cc) with gbw_mhz from the same deck (row model_gbw, every
+       corner)
    * - R12
      - A half unit that is always on shifts the trim code but not the
        residual: the comparator sees it during the search and the output
@@ -231,7 +233,8 @@ slow passives).
        20 us later, and starts the logic away from its reset state from a
        bench-only co-simulated library. The SR latch's nodeset was removed
        from the calibration testbench.
-     - own row startup, every corner
+     - own row startup, every corner; the RTL testbench starts the logic
+       from random and overwritten register states (row logic_bench)
    * - C6
      - A long overload toward the top rail was expected to leave about 2 ms
        of memory on the mirror's bypass capacitors.
@@ -249,4 +252,82 @@ slow passives).
        gain's range is stated in the README.
      - own stretch rows signal_range_bottom and signal_range_headroom at
        gains 1, 2, 4 and 16, tt and slow_cold
+
+Model, logic and sampling
+-------------------------
+
+These cases came up while the model, the logic's testbenches and the
+sampling testbench were built. Each was worked on the netlists and the
+operating points named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - M1
+     - The second stage is M5 (2/0.5) under M5B (9.75/1.5) on one gate.
+       Taking M5B's gm as gm2 reads 68.9 uA/V at tt, while the pair of
+       devices gives 56.5 uA/V, so gm_ratio would read 14 instead of 11.6.
+     - risks gm_ratio
+     - The model forms the stack's short-circuit transconductance from both
+       devices' gm, gmb and gds, and its output conductance the same way.
+     - model bench gm_ratio at every corner; a known-answer test of the
+       stack reducing to its lower device
+   * - M2
+     - The extracted netlist renumbers the devices and swaps drain and
+       source on some, so a model that names devices reads nothing, or the
+       wrong device, after extraction.
+     - blocks model_gbw
+     - The model bench finds each device from its connections alone (gate
+       on inp or inn, gate on ld1 or ld2, channel on out), on the schematic
+       and the extracted netlist alike.
+     - model bench on the extracted core at every corner, and with
+       --schematic at tt
+   * - M3
+     - At gain 1 out sits on vcm, so no current flows in the ladder at the
+       operating point and its load on the second stage cannot be read
+       there.
+     - degrades model a0_db
+     - A second operating point with sin 10 mV up reads the ladder's
+       current through a sense source in the model deck.
+     - model bench a0_db against the loop's a0_db at every corner
+   * - M4
+     - A model that reads a missing or cut operating-point file would
+       print figures from nothing.
+     - blocks model_gbw
+     - The reader stops with the file and line, and names each missing
+       device role or scalar.
+     - pytest cases on a missing file, a cut line and a file without the
+       second stage
+   * - L1
+     - A release of en inside a flip-flop's recovery window could start
+       some registers of the search one clock before others.
+     - risks offset
+     - en clears every register at once, and its release passes a
+       two-stage synchroniser. Until the synchroniser's output rises the
+       sequencer reloads its reset state, so the release can move no
+       register. The start-up count includes the two stages, so done still
+       comes at the 200th clock.
+     - RTL testbench (en released on a clock edge, en dropped in mid-search,
+       done at clock 200); the flow times the synchroniser at both corners
+   * - L2
+     - A search that keeps the bit on the wrong comparator sense runs the
+       trim to a rail code and still passes a testbench that only waits for
+       done.
+     - blocks offset
+     - The RTL testbench checks that the kept code is the nearest one for
+       offsets across and beyond the trim range.
+     - row logic_bench; planted fault search_sense
+   * - L3
+     - A second stage whose current source is drawn with a third of its
+       devices still calibrates, and only the loop's phase margin and the
+       model's gm_ratio show it.
+     - blocks gm_ratio
+     - None needed in the circuit; the model bench carries the row.
+     - planted fault second_stage_current (gm_ratio 5.06 at tt)
 
