@@ -118,7 +118,7 @@ SPEC ?= $(BUILD)/signoff/schwa/spec
 RUN  ?= the last whole signoff run in this tree
 .PHONY: offset-record
 offset-record:
-	python3 model/offset_record.py --spec $(SPEC) --out doc --run "$(RUN)"
+	python3 model/offset_record.py --spec $(SPEC) --out doc --run '$(RUN)'
 
 clean:
 	rm -rf $(BUILD)

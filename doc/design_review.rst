@@ -330,4 +330,14 @@ operating points named below.
      - blocks gm_ratio
      - None needed in the circuit; the model bench carries the row.
      - planted fault second_stage_current (gm_ratio 5.06 at tt)
-
+   * - A1
+     - The ADC's hold capacitor, discharged between samples, pulls out to
+       about 0.06 V by charge sharing each time the switch closes. The
+       class-A output then slews on its 3 uA source, and at gain 16 the
+       closed loop settles with a 2.6 us time constant that the 0.2 pF
+       lead capacitor sets.
+     - degrades
+     - None in the circuit. The acquisition time is measured and stated in
+       the datasheet.
+     - own stretch row acquisition (at most 25 us, gains 1 and 16, every
+       corner)

@@ -62,10 +62,10 @@ def seeds(spec, corner):
 
 # DRAWS
 
-def draw(rng, sigma_pre, sigma_unit, lsb, half_ratio):
+def draw(rng, systematic, sigma_pre, sigma_unit, lsb, half_ratio):
     """One die: its untrimmed offset, its trim transfer with each binary group's own
     current error, and the search's result. Volts."""
-    offset = rng.normal(0, sigma_pre)
+    offset = systematic + rng.normal(0, sigma_pre)
     weights = 2.0 ** np.arange(6)
     groups = weights * (1 + rng.normal(0, sigma_unit / np.sqrt(weights)))
     codes = np.arange(64)
@@ -95,10 +95,12 @@ def record(spec, corner, netlist, rng):
     lsb = printed(trim_log, "lsb_mv") * 1e-3
     half_ratio = printed(trim_log, "half_step_ratio")
 
-    draws = np.array([draw(rng, sigma_pre, sigma_unit, lsb, half_ratio) for _ in range(DRAWS)])
+    # the nominal die's own offset, from the calibration testbench at the corner
+    systematic = printed(spec / "calibration" / corner / "post.log", "pretrim_mv") * 1e-3
+    draws = np.array([draw(rng, systematic, sigma_pre, sigma_unit, lsb, half_ratio) for _ in range(DRAWS)])
     pretrim_seeds, offset_seeds = seeds(spec, corner)
     return {
-        "corner": corner, "sigma_pre_mv": sigma_pre * 1e3, "sigma_unit_pct": sigma_unit * 100,
+        "corner": corner, "systematic_mv": systematic * 1e3, "sigma_pre_mv": sigma_pre * 1e3, "sigma_unit_pct": sigma_unit * 100,
         "lsb_mv": lsb * 1e3, "half_ratio": half_ratio,
         "pretrim_mv": draws[:, 0] * 1e3, "codes": draws[:, 1], "offset_mv": draws[:, 2] * 1e3,
         "pretrim_seeds": pretrim_seeds, "offset_seeds": offset_seeds,
@@ -115,6 +117,8 @@ def summary_rows(result):
     return [
         ("Pre-trim sigma, kit mismatch and device areas", f"{result['sigma_pre_mv']:.3f} mV",
          f"{np.std(result['pretrim_seeds'], ddof=1):.3f} mV"),
+        ("Pre-trim mean (model: the nominal die's)", f"{np.mean(result['pretrim_mv']):.3f} mV",
+         f"{np.mean(result['pretrim_seeds']):.3f} mV"),
         ("Pre-trim sigma of the draws", f"{np.std(result['pretrim_mv'], ddof=1):.3f} mV", ""),
         ("Trim step (trim testbench) and half step", f"{result['lsb_mv']:.3f} mV, {result['half_ratio']:.3f} step", ""),
         ("Unit current sigma", f"{result['sigma_unit_pct']:.2f} %", ""),
@@ -135,9 +139,10 @@ def plot(results, path):
             seed_values = result[f"{key}_seeds"]
             span = max(np.max(np.abs(values)), np.max(np.abs(seed_values)))
             edges = np.linspace(-span, span, 41)
-            axis.hist(values, bins=edges, density=True, color="0.7", label=f"model, {DRAWS} draws")
-            axis.hist(seed_values, bins=edges, density=True, histtype="step", color="C3", linewidth=1.5,
-                      label="transistors, 20 seeds")
+            axis.set_ylabel("draws", fontsize=8)
+            counts, _, _ = axis.hist(values, bins=edges, color="0.7", label=f"model, {DRAWS} draws")
+            axis.plot(seed_values, np.full_like(seed_values, -0.04 * counts.max()), "|", color="C3",
+                      markersize=12, markeredgewidth=1.5, label="transistors, 20 seeds")
             axis.set_title(f"{result['corner']}, {title}", fontsize=9)
             axis.set_xlabel("input offset (mV)", fontsize=8)
             axis.tick_params(labelsize=7)

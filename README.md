@@ -25,7 +25,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from one CI run (`bash .ci/run` in a clean clone of commit 1a447a0, with an empty HOME, on 2026-12-25), whose `make test` runs `signoff run` on both configurations. The same command on commit 14306fd, which changed only the kit-rule scripts' argument parsing and documents, gave the same tables to the last digit in 14.7 minutes, because every seed is fixed. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". The core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction, core_gbw and its planted fault). The main configuration ended SIGNOFF OPEN: every row that has a testbench is met at the five corners, and the open items (the model, the logic's testbenches and flow) are on signoff/pending. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. The datasheet, doc/datasheet.md, takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
@@ -44,23 +44,30 @@ Every figure below is from one CI run (`bash .ci/run` in a clean clone of commit
 | Ladder resistance | at least 4 MOhm | 5.03 MOhm | fast_hot | ladder |
 | Trim span each side of mid code | at least 12 mV | 12.99 mV | slow_cold | trim |
 | Trim step | 0.3 mV to 0.5 mV | 0.476 mV (tt 0.436) | fast_hot_slow_passives | trim |
+| Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +7.4% | fast_hot | model |
+| gm2/gm1 at the operating point | at least 10 | 11.48 | slow_cold | model |
+| RTL testbench failures | 0 | 0 | | rtl |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | rtl |
+| Router, antenna and DRC violations of the logic's flow | 0 | 0 | | flow |
+| Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold) | | flow |
 | Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.401 mV to 0.449 mV | tt, slow_cold | trim |
 | Trim span, 20 seeds (own row) | at least 12 mV | 12.61 mV | slow_cold, seed 2 | trim |
 | Gains not delivered at their code (own row) | 0 | 0 | every corner | calibration |
 | Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | 0.216 mV | fast_hot, +10 mV | calibration_range |
 | Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | 0.114 mV | fast_hot | startup |
 | Overload recovery at gain 16 (own stretch row) | at most 100 us | 29.7 us | fast_hot_slow_passives | overload |
+| Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 22.2 us (gain 16) | slow_cold | sampling |
 | Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.143 V | tt, gain 16 | signal_range |
 | vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.463 V (missed, gain 1) | slow_cold | signal_range |
-| Model GBW against the transistors, gm2/gm1 | within 20%, at least 10 | not built | | model |
-| RTL bench, reset test, logic flow | 0 failures, 0 unknowns, no violation or negative slack | not built | | rtl, flow |
 
-Two stretch rows are missed, and both are written down here rather than eased:
+Two stretch rows are missed. Both are written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 156.0 at fast_hot (142.4 at tt). The ladder's tap resistance is the largest single term, and the smaller mirror degeneration that keeps the first stage's levels at fast_hot_slow_passives added about 4 nV/rtHz.
+- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The ladder's tap resistance is the largest single term, and the smaller mirror degeneration that keeps the first stage's levels at fast_hot_slow_passives added about 4 nV/rtHz.
 - At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.40 V at tt and 0.46 V at slow_cold.
 
-One calibration run at tt took 98 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). The whole CI run took 15.7 minutes on 8 cores (116 minutes of CPU). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
+The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.7% to 7.4% above the transistors, and its noise within 2 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds; it is in doc/offset_record.md.
+
+One calibration run at tt took 91 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
 
@@ -91,14 +98,16 @@ The core is drawn by layout/schwa_core.tcl in Magic with the kit's device genera
 
 ## Set-up
 
-On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, Verilator, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`), two commands do all the set-up:
+On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`), two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make calibration` | installs the Python packages, builds the netlists and the co-simulated logic, and runs the whole circuit's calibration testbench at tt, printing its figures |
-| `make test` | the same set-up and the drawn core's GDS, then the unit tests, the kit-rule scripts on the core, `signoff run signoff/schwa_core.toml` and `signoff run signoff/schwa.toml` whole |
+| `make test` | the same set-up and the drawn core's GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the core, `signoff run signoff/schwa_core.toml` and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
 
 `signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+
+`make offset-record` writes the model's offset record (doc/offset_record.md and its histogram) from the last whole sign-off run in the tree. It is not part of CI.
 
 ## Ports
 
@@ -129,11 +138,13 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 | circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
 | layout/ | the Magic script that draws schwa_core |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
-| bench/ | one ngspice testbench per figure group, the ADC load, the calibration figures script, and the start-up testbench's logic wrapper |
+| model/ | the Python model of errors and noise, its testbench command, and the offset record |
+| flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints and timing script |
+| bench/ | one ngspice testbench per figure group, the ADC load, the calibration figures script, the start-up testbench's logic wrapper, and the logic's Verilator testbench and Icarus reset test (bench/logic/) |
 | checks/ | own scripts for the kit's LU.b and wide-metal spacing rules |
 | signoff/ | the sign-off configurations (whole circuit, drawn core, and the crossings outside CI), the locked limits and the pending list |
-| doc/ | the design review, the op-amp pre-sizing, the design notes and the crossings table |
-| tests/ | unit tests of the measurement code and the kit-rule scripts, and the planted faults |
+| doc/ | the datasheet, the design review, the op-amp pre-sizing, the design notes, the crossings table, the offset record and the plot scripts |
+| tests/ | unit tests of the measurement code, the model and the kit-rule scripts, their own inputs (tests/cases/), and the planted faults |
 
 ## Operating point
 

@@ -103,3 +103,7 @@ Note that the long inverters' own gate-drain capacitance lifts en_b to about 1.6
 The calibration testbench set `.nodeset` on xdut.xcomp.q and xdut.xcomp.qb. The comparator's q port is the net dec one level up, so ngspice ignored the first half with a warning, and only qb was ever set. We removed the nodeset.
 
 Without it the operating point leaves the SR latch balanced (dec near 0.55 V) at tt and slow_cold and in 24 of the 40 mismatch seeds there, until the first strobe sets it. Nothing reads dec before that strobe, so the search is not affected. Every corner and all 40 seeds still calibrate, with the offset between -0.20 mV and 0.25 mV, and the startup testbench, which ramps the supply from zero, calibrates without it at every corner.
+
+## Offset record centred on zero
+
+The first cut of the model's offset record drew the pre-trim offset around zero, while the 20 transistor seeds at tt centred on 0.78 mV, so the two pre-trim histograms did not overlap. The nominal die has an offset of its own (0.72 mV at tt, 0.26 mV at slow_cold in the calibration testbench), from the mirror's degeneration and the trim DAC's mid-code balance. Each draw now starts from the nominal die's pre-trim offset at the corner and adds the mismatch draw to it.
