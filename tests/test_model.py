@@ -1,5 +1,7 @@
 import math
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -113,3 +115,27 @@ def test_ceiling_is_i_over_n_ut():
     assert ut == pytest.approx(0.025852, abs=1e-6)
     assert model.gm_ceiling(20e-6, 1.5, 300.0) == pytest.approx(20e-6 / (1.5 * ut))
     assert math.isclose(model.slope_factor(10e-6, 2e-6), 1.2)
+
+
+# MODEL TESTBENCH
+
+def run_bench(tmp_path, **settings):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(tmp_path), **settings)
+    return subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_bench_without_netlists_fails(tmp_path):
+    result = run_bench(tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_bench_with_a_failing_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include no_such_models.lib\n")
+    result = run_bench(tmp_path, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CASES / "core_stub.spice"))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
