@@ -20,18 +20,7 @@ module schwa_cal_reset_tb;
   logic       strobe;
   logic       done;
 
-  schwa_cal dut (
-    .clk    (clk),
-    .en     (en),
-    .gain   (gain),
-    .dec    (dec),
-    .trim   (trim),
-    .tap    (tap),
-    .follow (follow),
-    .cal    (cal),
-    .strobe (strobe),
-    .done   (done)
-  );
+  schwa_cal dut (.*);
 
   // UNKNOWN OUTPUT BITS
   int unknown_bits = 0;

@@ -24,18 +24,7 @@ module schwa_cal_tb;
   logic       strobe;
   logic       done;
 
-  schwa_cal dut (
-    .clk    (clk),
-    .en     (en),
-    .gain   (gain),
-    .dec    (dec),
-    .trim   (trim),
-    .tap    (tap),
-    .follow (follow),
-    .cal    (cal),
-    .strobe (strobe),
-    .done   (done)
-  );
+  schwa_cal dut (.*);
 
   // AMPLIFIER MODEL
   // out - vcm in mV. With tap[0] closed it follows the residual offset,
