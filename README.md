@@ -25,7 +25,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. The datasheet, doc/datasheet.md, takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. CI on a clean clone of commit 2a5c190 (`bash .ci/run` with an empty HOME, 15.1 minutes) ended green with both configurations SIGNOFF PASS, and its values.csv equals that run's line for line, because every seed is fixed. The datasheet, doc/datasheet.md, takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|

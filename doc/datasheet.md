@@ -56,7 +56,7 @@ The op-amp and the trim DAC form the drawn core (schwa_core). The bias, ladder a
 
 ## Characteristics
 
-Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) extracted with its wiring capacitance and the bias, ladder and comparator simulated from their schematics. Min and max are over the corners, and Typ is the tt value. The table was typed out by doc/characteristics.py from that run's values.csv.
+Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) extracted with its wiring capacitance and the bias, ladder and comparator simulated from their schematics. Min and max are over the corners, and Typ is the tt value. The table was typed out by doc/characteristics.py from that run's values.csv. CI on a clean clone of commit 2a5c190 gave the same values.csv line for line.
 
 | Characteristic | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
