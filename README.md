@@ -62,7 +62,7 @@ Every figure below is from the whole signoff run of `make test` on commit bca24f
 
 Two stretch rows are missed. Both are written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The ladder's tap resistance is the largest single term, and the smaller mirror degeneration that keeps the first stage's levels at fast_hot_slow_passives added about 4 nV/rtHz.
+- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The model puts the pair's thermal noise (109 nV/rtHz at slow_hot) and the ladder's tap resistance (99 nV/rtHz) first. Three recorded attempts (doc/failures.md) meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
 - At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.40 V at tt and 0.46 V at slow_cold.
 
 The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.7% to 7.4% above the transistors, and its noise within 2 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds; it is in doc/offset_record.md.

@@ -81,7 +81,7 @@ Every figure below is from the whole signoff run of `make test` on commit bca24f
 
 Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The offset after calibration over 20 mismatch seeds at tt and at slow_cold lies between -0.191 mV and 0.228 mV, and the pre-trim offset sigma of those seeds is 0.459 mV at tt and 0.376 mV at slow_cold. Over the same seeds the trim step lies between 0.401 mV and 0.449 mV, and the span each side of mid code is at least 12.61 mV. The search settled on codes 31 to 35.
 
-Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (167.6), fast_hot_slow_passives (164.7) and fast_hot (155.9). The ladder's tap resistance is the largest single term.
+Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (167.6), fast_hot_slow_passives (164.7) and fast_hot (155.9). The pair's thermal noise and the ladder's tap resistance are the largest terms (109 nV/rtHz and 99 nV/rtHz at slow_hot, from the model), and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves.
 
 ## Model against transistors
 

@@ -107,3 +107,18 @@ Without it the operating point leaves the SR latch balanced (dec near 0.55 V) at
 ## Offset record centred on zero
 
 The first cut of the model's offset record drew the pre-trim offset around zero, while the 20 transistor seeds at tt centred on 0.78 mV, so the two pre-trim histograms did not overlap. The nominal die has an offset of its own (0.72 mV at tt, 0.26 mV at slow_cold in the calibration testbench), from the mirror's degeneration and the trim DAC's mid-code balance. Each draw now starts from the nominal die's pre-trim offset at the corner and adds the mismatch draw to it.
+
+## Noise stretch missed at slow_hot
+
+Input noise at gain 16 is 167.6 nV/rtHz at slow_hot against the 150 nV/rtHz stretch goal. The model splits it into the pair (116 nV, 109 of it thermal), the ladder's tap resistance (99 nV), the degenerated mirror (55 nV) and the trim DAC's units (33 nV). We made three attempts on copies of the tree at commit e69d0fd, with the schematic edited and each testbench run on the schematic (`signoff sim signoff/schwa.toml noise --corner slow_hot --schematic`, and the same for model, loop and ladder).
+
+| Attempt | Noise, slow_hot | Noise, fast_hot | gm2/gm1 | Trim step, slow_hot | PM gain 1, fast_hot (schematic) | Ladder, fast_hot |
+|---|---|---|---|---|---|---|
+| As built | 167.6 | 156.0 | 11.72 | 0.454 mV | 69.5 deg | 5.03 MOhm |
+| 1. Ladder segments 121 um instead of 148 um | 162.3 | 152.5 | 11.72 | 0.454 mV | 69.5 deg | 4.11 MOhm |
+| 2. As 1, tail 1.5 times (6 sources), pair 12.6/5.25, degeneration 100 um | 142.9 | 131.3 | 7.83 | 0.303 mV | 57.5 deg | 4.11 MOhm |
+| 3. As 2, second stage 1.5 times (45 loads, M5B 14.6/1.5, M5 3/0.5) | 142.9 | 131.4 | 11.81 | 0.303 mV | 62.6 deg | 4.11 MOhm |
+
+The ladder cannot go below the specification's 4 MOhm at fast_hot, so it gives 5 nV/rtHz at most. The pair's thermal noise falls only as its gm rises, and in weak inversion that takes tail current. Attempt 2 meets the noise goal but breaks gm2/gm1 (at least 10). Attempt 3 restores it with 1.5 times the second-stage current, but adds about 1.7 uA of supply current (0.19 uA of tail, 1.54 uA of second stage), which comes to about 7.8 uW at tt when scaled from the calibration testbench's 5.71 uW. That misses the 6 uW power stretch. Its trim step of 0.303 mV at slow_hot would also fall below 0.3 mV at slow_cold unless the DAC's unit current grew with gm1, which adds DAC noise and current. The extracted core loses about 7 degrees of margin at gain 1 against the schematic, so attempt 3 would sit near the 55-degree limit after extraction.
+
+The two stretch goals, noise and power, cannot both be met with this architecture and the 4 MOhm ladder. We kept the design as built, which meets the power stretch and every binding row with margin. The noise row stays on the pending list with its best figure.
