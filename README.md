@@ -25,7 +25,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. CI on a clean clone of commit 2a5c190 (`bash .ci/run` with an empty HOME, 15.1 minutes) ended green with both configurations SIGNOFF PASS, and its values.csv equals that run's line for line, because every seed is fixed. The datasheet, doc/datasheet.md, takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. CI on a clean clone of commit 2a5c190 (`bash .ci/run` with an empty HOME, 15.1 minutes) ended green with both configurations SIGNOFF PASS, and its values.csv equals that run's line for line, because every seed is fixed. The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
@@ -62,10 +62,10 @@ Every figure below is from the whole signoff run of `make test` on commit bca24f
 
 Two stretch rows are missed. Both are written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The model puts the pair's thermal noise (109 nV/rtHz at slow_hot) and the ladder's tap resistance (99 nV/rtHz) first. Three recorded attempts (doc/failures.md) meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
+- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The model puts the pair's thermal noise (109 nV/rtHz at slow_hot) and the ladder's tap resistance (99 nV/rtHz) first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
 - At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.40 V at tt and 0.46 V at slow_cold.
 
-The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.7% to 7.4% above the transistors, and its noise within 2 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds; it is in doc/offset_record.md.
+The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.7% to 7.4% above the transistors, and its noise within 2 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
 
 One calibration run at tt took 91 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
@@ -107,7 +107,7 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 
 `signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
-`make offset-record` writes the model's offset record (doc/offset_record.md and its histogram) from the last whole sign-off run in the tree. It is not part of CI.
+`make offset-record` writes the model's offset record (its tables and histogram, under doc/) from the last whole sign-off run in the tree. It is not part of CI.
 
 ## Ports
 

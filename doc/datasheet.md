@@ -128,7 +128,7 @@ The loop gain is broken at the pair's inverting gate (Middlebrook's double injec
 
 ## Offset before and after trim
 
-The offset record runs the model 1000 times a corner (`make offset-record`, outside CI). Each draw takes the nominal die's own pre-trim offset from the calibration testbench, adds a random offset with the sigma that the kit's threshold mismatch gives for the pair and the degenerated mirror at their areas, and gives each binary group of the trim DAC its own current error. The search then runs on the trim step and half step that the trim testbench measured at that corner. The red ticks are the 20 transistor seeds of the same run. doc/offset_record.md holds the tables.
+The offset record runs the model 1000 times a corner (`make offset-record`, outside CI). Each draw takes the nominal die's own pre-trim offset from the calibration testbench, adds a random offset with the sigma that the kit's threshold mismatch gives for the pair and the degenerated mirror at their areas, and gives each binary group of the trim DAC its own current error. The search then runs on the trim step and half step that the trim testbench measured at that corner. The red ticks are the 20 transistor seeds of the same run. The offset record's own tables hold every figure.
 
 ![offset before and after trim](offset_histogram.png)
 
