@@ -208,9 +208,9 @@ def main():
     # xm1[0] written xm1_0_ is simulated where the schematic has arrays
     text = pathlib.Path(netlist).read_text()
     if "[" in text:
+        text = text.replace("[", "_").replace("]", "_")
         netlist = run / "cells_renamed.spice"
-        netlist.write_text(text.replace("[", "_").replace("]", "_"))
-        text = netlist.read_text()
+        netlist.write_text(text)
 
     subcircuits = read_subcircuits(text)
     if "schwa_core" not in subcircuits:

@@ -137,9 +137,6 @@ def evaluate(scalars, devices, gain=16, f_noise=10e3):
     temp_k = scalars["temp_c"] + zero_Celsius
     clamps = []
 
-    def role(name):
-        return [d for d in devices if d["role"] == name]
-
     def clamped(device):
         n = slope_factor(device["gm"], device["gmb"])
         gm, acted = clamp_gm(device["gm"], device["ids"], n, temp_k)
@@ -147,33 +144,34 @@ def evaluate(scalars, devices, gain=16, f_noise=10e3):
             clamps.append((device["path"], device["role"], device["gm"], gm))
         return {**device, "gm": gm}
 
-    def side(name):
-        fingers = [clamped(d) for d in role(name)]
-        return {field: sum(d[field] for d in fingers) for field in DEVICE_FIELDS}
+    # each role's devices in parallel, every gm clamped once
+    side = {role: {field: 0.0 for field in DEVICE_FIELDS} for role in REQUIRED_ROLES}
+    for device in map(clamped, (d for d in devices if d["role"] in side)):
+        for field in DEVICE_FIELDS:
+            side[device["role"]][field] += device[field]
 
-    pair = {k: (side("pair_inp")[k] + side("pair_inn")[k]) / 2 for k in DEVICE_FIELDS}
+    pair = {k: (side["pair_inp"][k] + side["pair_inn"][k]) / 2 for k in DEVICE_FIELDS}
     gm1 = pair["gm"]
-    mirror_out = side("mirror_out")
-    top, bottom = side("stage2_top"), side("stage2_bottom")
+    top, bottom = side["stage2_top"], side["stage2_bottom"]
     gm2 = stacked_gm(top, bottom)
-    load = side("stage2_load")
-    i_tail = abs(side("tail")["ids"])
+    load = side["stage2_load"]
+    i_tail = abs(side["tail"]["ids"])
     i_stage2 = abs(load["ids"])
 
     # degeneration read from the mirror's own source voltage and current
     r_degeneration = scalars["r_degeneration"]
-    rout1 = 1 / (side("pair_inp")["gds"] + degenerated_gds(mirror_out, r_degeneration))
+    rout1 = 1 / (side["pair_inp"]["gds"] + degenerated_gds(side["mirror_out"], r_degeneration))
     rout2 = 1 / (load["gds"] + stacked_gds(top, bottom) + 1 / scalars["r_ladder"])
     a0 = stage_gain(gm1, rout1) * stage_gain(gm2, rout2)
     step = trim_step(scalars["i_unit"], gm1)
-    noise = input_noise_density(f_noise, gain, temp_k, gm1, pair, side("mirror_in"),
+    noise = input_noise_density(f_noise, gain, temp_k, gm1, pair, side["mirror_in"],
                                 r_degeneration, scalars["i_dac"], scalars["r_ladder"])
 
     figures = {
         "gm1_ua_per_v": gm1 * 1e6,
         "gm2_ua_per_v": gm2 * 1e6,
         "gm_ratio": gm2 / gm1,
-        "gm_over_id_pair": side("pair_inp")["gm"] / abs(side("pair_inp")["ids"]),
+        "gm_over_id_pair": side["pair_inp"]["gm"] / abs(side["pair_inp"]["ids"]),
         "a1_db": 20 * math.log10(stage_gain(gm1, rout1)),
         "a2_db": 20 * math.log10(stage_gain(gm2, rout2)),
         "a0_db": dc_gain_db((gm1, rout1), (gm2, rout2)),

@@ -139,3 +139,13 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
     result = run_bench(tmp_path, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CASES / "core_stub.spice"))
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_clamp_counted_once_a_device():
+    scalars, devices = model.read_operating_point(CASES / "op_tt.txt")
+    fingers = [d for d in devices if d["role"] == "pair_inp"]
+    for finger in fingers:
+        finger["gm"] *= 2
+    figures, clamps = model.evaluate(scalars, devices)
+    assert figures["clamped"] == len(fingers) == len(clamps)
+    assert {path for path, *_ in clamps} == {f["path"] for f in fingers}
