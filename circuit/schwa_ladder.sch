@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {FEEDBACK LADDER} -40 -240 0 0 0.3 0.3 {}
-T {16 x 437 k = 7.0 MOhm at tt, 4.6 at fast_hot, 10 at slow_cold} -40 -200 0 0 0.2 0.2 {}
-T {w 0.5u l 148u: 322 squares of rhigh a segment} -40 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RS[15:0] w=0.5e-6 l=148e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=p1 lab=out,n15,n14,n13,n12,n11,n10,n9,n8,n7,n6,n5,n4,n3,n2,n1}
-C {lab_pin.sym} 0 30 0 0 {name=p2 lab=n15,n14,n13,n12,n11,n10,n9,n8,n7,n6,n5,n4,n3,n2,n1,vcm}
+T {16 segments of 4 unit strips in series: 6.96 MOhm at tt} -40 -200 0 0 0.2 0.2 {}
+T {unit 1.8u x 137u: 246 um2 a strip, so the tap-16 ratio sigma is 0.16% from the kit's rhigh mismatch} -40 -180 0 0 0.2 0.2 {}
+T {the segment below tap nK runs nK, nK_1, nK_2, nK_3 (o_1 to o_3 below out); the drawing interleaves them about one centroid} -40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RS[63:0] w=1.8e-6 l=137e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=p1 lab=n1_3,n1_2,n1_1,n1,n2_3,n2_2,n2_1,n2,n3_3,n3_2,n3_1,n3,n4_3,n4_2,n4_1,n4,n5_3,n5_2,n5_1,n5,n6_3,n6_2,n6_1,n6,n7_3,n7_2,n7_1,n7,n8_3,n8_2,n8_1,n8,n9_3,n9_2,n9_1,n9,n10_3,n10_2,n10_1,n10,n11_3,n11_2,n11_1,n11,n12_3,n12_2,n12_1,n12,n13_3,n13_2,n13_1,n13,n14_3,n14_2,n14_1,n14,n15_3,n15_2,n15_1,n15,o_3,o_2,o_1,out}
+C {lab_pin.sym} 0 30 0 0 {name=p2 lab=vcm,n1_3,n1_2,n1_1,n1,n2_3,n2_2,n2_1,n2,n3_3,n3_2,n3_1,n3,n4_3,n4_2,n4_1,n4,n5_3,n5_2,n5_1,n5,n6_3,n6_2,n6_1,n6,n7_3,n7_2,n7_1,n7,n8_3,n8_2,n8_1,n8,n9_3,n9_2,n9_1,n9,n10_3,n10_2,n10_1,n10,n11_3,n11_2,n11_1,n11,n12_3,n12_2,n12_1,n12,n13_3,n13_2,n13_1,n13,n14_3,n14_2,n14_1,n14,n15_3,n15_2,n15_1,n15,o_3,o_2,o_1}
 
 T {CONTROL INVERTERS} 160 -240 0 0 0.3 0.3 {}
 T {minimum size, they only swing TG gates} 160 -200 0 0 0.2 0.2 {}
@@ -75,8 +76,8 @@ C {lab_pin.sym} 1020 130 0 0 {name=p41 lab=sin}
 C {lab_pin.sym} 1020 100 0 0 {name=p42 lab=vss}
 
 T {LEAD CAPACITOR} 1160 -240 0 0 0.3 0.3 {}
-T {11.55u square, 0.2 pF: carries feedback past the tap pole and the pair gate at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+T {18.25u square, 0.5 pF: carries feedback past the ladder's substrate capacitance at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=p43 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=p44 lab=inn}
 
