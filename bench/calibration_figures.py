@@ -174,6 +174,7 @@ def figures(waves):
             results.append(("t_ready_ms", (t_ready - t_en) * 1e3))
 
     # OFFSET, GAIN 16 WITH SIN ON VCM
+    offset = None
     for gain, sin_mv, t0, t1 in runs:
         if gain == 16 and sin_mv == 0:
             offset = mean_over(time, out - vcm, t1 - AVERAGE_S, t1) / 16
@@ -181,6 +182,15 @@ def figures(waves):
             break
     else:
         notes.append("no gain-16 window with sin on vcm: no offset_mv")
+
+    # GAIN ERROR AT 16, OFFSET TAKEN OUT
+    signal_runs = [run for run in runs if run[0] == 16 and run[1] == round(SIGNAL_V * 1e3)]
+    if offset is None or not signal_runs:
+        notes.append("no gain-16 windows at both sin levels: no gain_error_pct")
+    else:
+        t0, t1 = signal_runs[0][2:]
+        signal = mean_over(time, out - vcm, t1 - AVERAGE_S, t1) - 16 * offset
+        results.append(("gain_error_pct", (signal / (16 * SIGNAL_V) - 1) * 100))
 
     # POWER, EVERY GAIN WITH SIN ABOVE VCM
     current = -waves["i(vdd)"]

@@ -22,5 +22,12 @@ let tap2_error_pct = (2 * ratio_2 - 1) * 100
 echo "r_mohm = $&r_mohm"
 echo "tap16_error_pct = $&tap16_error_pct"
 echo "tap2_error_pct = $&tap2_error_pct"
+
+* larger of the two tap errors, with its sign
+let tap_ratio_error_pct = tap16_error_pct
+if abs(tap2_error_pct) > abs(tap16_error_pct)
+  let tap_ratio_error_pct = tap2_error_pct
+end
+echo "tap_ratio_error_pct = $&tap_ratio_error_pct"
 .endc
 .end

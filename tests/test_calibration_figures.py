@@ -86,6 +86,21 @@ def test_known_figures():
     assert notes == []
 
 
+def test_gain_error_takes_the_offset_out():
+    for gain_error, offset_v in ((0.008, 0.5e-3), (-0.008, -0.5e-3), (0.002, -0.9e-3)):
+        figures = as_dict(cal.figures(run(gain_error=gain_error, offset_v=offset_v))[0])
+        assert figures["gain_error_pct"][0] == pytest.approx(100 * gain_error, abs=1e-4)
+
+
+def test_gain_error_needs_the_offset_window():
+    waves = run()
+    keep = waves["time"] < T_SIN
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    results, notes = cal.figures(waves)
+    assert "gain_error_pct" not in as_dict(results)
+    assert any("no gain_error_pct" in note for note in notes)
+
+
 def test_ready_time_scales_with_settling():
     slow = as_dict(cal.figures(run(tau=6e-6))[0])["t_ready_ms"][0]
     fast = as_dict(cal.figures(run(tau=3e-6))[0])["t_ready_ms"][0]
