@@ -84,7 +84,7 @@ The signal range is the output span over which the incremental gain stays within
 
 At gains 2 to 16 the output stage sets the range, which runs from under 0.15 V to above vdd - 0.3 V at both corners. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold.
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same CI run). The mirror's bypass capacitors discharge through 0.5 MOhm in microseconds once out leaves the rail, so no millisecond memory remains.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same CI run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 30 us of the step and stays in it for the remaining 3 ms of the run.
 
 ### Mismatch draws outside CI
 

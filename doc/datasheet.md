@@ -144,7 +144,7 @@ The model's pre-trim sigma is 20% to 25% above the 20 seeds. After trim the two 
 
 ## Overload recovery
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same run). The mirror's bypass capacitors discharge through 0.5 MOhm in microseconds once out leaves the rail.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 30 us of the step and stays in it for the remaining 3 ms of the run.
 
 ## Acquisition
 
