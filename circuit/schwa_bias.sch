@@ -11,114 +11,134 @@ C {ipin.sym} -400 -540 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=pcas}
 
-T {INPUT DIODE} -40 -640 0 0 0.3 0.3 {}
-T {10 units of 1/10 take the 1 uA, so every leg unit carries 0.1 uA} -40 -610 0 0 0.2 0.2 {}
-T {R1 (100 squares, 0.16 V) lifts the cascode gates so the mirror drains sit near 0.17 V} -40 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -480 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -510 0 0 {name=p7 lab=ibias}
-C {lab_pin.sym} 0 -450 0 0 {name=p8 lab=mirror_gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNC0[9:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=p9 lab=mirror_gate}
-C {lab_pin.sym} -20 -300 0 0 {name=p10 lab=ibias}
-C {lab_pin.sym} 20 -300 0 0 {name=p11 lab=vss}
-C {lab_pin.sym} 20 -270 0 0 {name=p12 lab=input_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MN0[9:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -210 0 0 {name=p13 lab=input_drain}
-C {lab_pin.sym} -20 -180 0 0 {name=p14 lab=mirror_gate}
-C {lab_pin.sym} 20 -180 0 0 {name=p15 lab=vss}
-C {lab_pin.sym} 20 -150 0 0 {name=p16 lab=vss}
+T {INPUT} -40 -640 0 0 0.3 0.3 {}
+T {nine cascoded 1/10 units and the diode unit MD share the 1 uA} -40 -610 0 0 0.2 0.2 {}
+T {MF 1/80 lifts ibias one strong-inversion gate drop above mirror_gate, so MNC0 keeps 4 Ut over vdss at ff 85 C} -40 -590 0 0 0.2 0.2 {}
+T {mirror_gate is not the cascode drain: at ff 85 C its 0.18 V cannot hold two devices above vdss} -40 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -480 0 0 {name=MF l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 0 {name=p7 lab=ibias}
+C {lab_pin.sym} -20 -480 0 0 {name=p8 lab=ibias}
+C {lab_pin.sym} 20 -480 0 0 {name=p9 lab=vss}
+C {lab_pin.sym} 20 -450 0 0 {name=p10 lab=mirror_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MD l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=p11 lab=mirror_gate}
+C {lab_pin.sym} -20 -180 0 0 {name=p12 lab=mirror_gate}
+C {lab_pin.sym} 20 -180 0 0 {name=p13 lab=vss}
+C {lab_pin.sym} 20 -150 0 0 {name=p14 lab=vss}
+T {MNC0 is nine 4/2 fingers, the density of MNC1, so both hold the same drain level} -40 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MNC0 l=2u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 -330 0 0 {name=p15 lab=ibias}
+C {lab_pin.sym} 100 -300 0 0 {name=p16 lab=cascode_gate}
+C {lab_pin.sym} 140 -300 0 0 {name=p17 lab=vss}
+C {lab_pin.sym} 140 -270 0 0 {name=p18 lab=input_drain}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -180 0 0 {name=MN0[8:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 -210 0 0 {name=p19 lab=input_drain}
+C {lab_pin.sym} 100 -180 0 0 {name=p20 lab=mirror_gate}
+C {lab_pin.sym} 140 -180 0 0 {name=p21 lab=vss}
+C {lab_pin.sym} 140 -150 0 0 {name=p22 lab=vss}
 
-T {NMOS LEGS} 200 -640 0 0 0.3 0.3 {}
-T {0.1 uA each into the PMOS reference and the cascode bias} 200 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -300 0 0 {name=MNC1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -330 0 0 {name=p17 lab=pbias}
-C {lab_pin.sym} 220 -300 0 0 {name=p18 lab=ibias}
-C {lab_pin.sym} 260 -300 0 0 {name=p19 lab=vss}
-C {lab_pin.sym} 260 -270 0 0 {name=p20 lab=reference_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -180 0 0 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -210 0 0 {name=p21 lab=reference_drain}
-C {lab_pin.sym} 220 -180 0 0 {name=p22 lab=mirror_gate}
-C {lab_pin.sym} 260 -180 0 0 {name=p23 lab=vss}
-C {lab_pin.sym} 260 -150 0 0 {name=p24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -300 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -330 0 0 {name=p25 lab=pcas}
-C {lab_pin.sym} 420 -300 0 0 {name=p26 lab=ibias}
-C {lab_pin.sym} 460 -300 0 0 {name=p27 lab=vss}
-C {lab_pin.sym} 460 -270 0 0 {name=p28 lab=cascode_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -180 0 0 {name=MN2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -210 0 0 {name=p29 lab=cascode_drain}
-C {lab_pin.sym} 420 -180 0 0 {name=p30 lab=mirror_gate}
-C {lab_pin.sym} 460 -180 0 0 {name=p31 lab=vss}
-C {lab_pin.sym} 460 -150 0 0 {name=p32 lab=vss}
+T {NMOS LEGS} 280 -640 0 0 0.3 0.3 {}
+T {0.1 uA each into the PMOS reference and the cascode bias} 280 -610 0 0 0.2 0.2 {}
+T {MNC1 4/2, one finger of MNC0} 280 -590 0 0 0.2 0.2 {}
+T {MN2 is not cascoded: pcas at 0.45 V (1.08 V) has no room for two devices, and its 4% to 14% excess moves pcas by up to 6 mV} 280 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=MNC1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -330 0 0 {name=p23 lab=pbias}
+C {lab_pin.sym} 300 -300 0 0 {name=p24 lab=cascode_gate}
+C {lab_pin.sym} 340 -300 0 0 {name=p25 lab=vss}
+C {lab_pin.sym} 340 -270 0 0 {name=p26 lab=reference_drain}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -180 0 0 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -210 0 0 {name=p27 lab=reference_drain}
+C {lab_pin.sym} 300 -180 0 0 {name=p28 lab=mirror_gate}
+C {lab_pin.sym} 340 -180 0 0 {name=p29 lab=vss}
+C {lab_pin.sym} 340 -150 0 0 {name=p30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 0 {name=MN2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -210 0 0 {name=p31 lab=pcas}
+C {lab_pin.sym} 500 -180 0 0 {name=p32 lab=mirror_gate}
+C {lab_pin.sym} 540 -180 0 0 {name=p33 lab=vss}
+C {lab_pin.sym} 540 -150 0 0 {name=p34 lab=vss}
 
-T {PMOS REFERENCE} 640 -640 0 0 0.3 0.3 {}
-T {a copy of the unit source and its cascode, gate taken at the cascode drain} 640 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -500 0 0 {name=MP1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -530 0 0 {name=p33 lab=vdd}
-C {lab_pin.sym} 660 -500 0 0 {name=p34 lab=pbias}
-C {lab_pin.sym} 700 -500 0 0 {name=p35 lab=vdd}
-C {lab_pin.sym} 700 -470 0 0 {name=p36 lab=reference_source}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -380 0 0 {name=MP1C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -410 0 0 {name=p37 lab=reference_source}
-C {lab_pin.sym} 660 -380 0 0 {name=p38 lab=pcas}
-C {lab_pin.sym} 700 -380 0 0 {name=p39 lab=vdd}
-C {lab_pin.sym} 700 -350 0 0 {name=p40 lab=pbias}
+T {PMOS REFERENCE} 680 -640 0 0 0.3 0.3 {}
+T {a copy of the unit source and its cascode, gate taken at the cascode drain} 680 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -500 0 0 {name=MP1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -530 0 0 {name=p35 lab=vdd}
+C {lab_pin.sym} 700 -500 0 0 {name=p36 lab=pbias}
+C {lab_pin.sym} 740 -500 0 0 {name=p37 lab=vdd}
+C {lab_pin.sym} 740 -470 0 0 {name=p38 lab=reference_source}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -380 0 0 {name=MP1C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -410 0 0 {name=p39 lab=reference_source}
+C {lab_pin.sym} 700 -380 0 0 {name=p40 lab=pcas}
+C {lab_pin.sym} 740 -380 0 0 {name=p41 lab=vdd}
+C {lab_pin.sym} 740 -350 0 0 {name=p42 lab=pbias}
 
-T {CASCODE BIAS} 880 -640 0 0 0.3 0.3 {}
-T {0.5/15 diode puts pcas near 0.62 V, leaving 0.18 V across each unit source} 880 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -500 0 0 {name=MP2 l=15u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 -530 0 0 {name=p41 lab=vdd}
-C {lab_pin.sym} 900 -500 0 0 {name=p42 lab=pcas}
-C {lab_pin.sym} 940 -500 0 0 {name=p43 lab=vdd}
-C {lab_pin.sym} 940 -470 0 0 {name=p44 lab=pcas}
+T {CASCODE BIAS} 920 -640 0 0 0.3 0.3 {}
+T {MP2 0.53/15 diode puts pcas near 0.61 V at tt and 0.45 V at 1.08 V; 0.53 um offsets the excess current of MN2} 920 -610 0 0 0.2 0.2 {}
+T {MP3 0.5/30 feeds half the current of MP2 to MB} 920 -590 0 0 0.2 0.2 {}
+T {MB 0.15/38 in strong inversion sets cascode_gate so that the mirror drains sit at 0.23 V to 0.32 V, to first order free of the threshold:} 920 -570 0 0 0.2 0.2 {}
+T {4 Ut over vdss for MN0 and MN1 at ff 85 C, and for MNC1 under pbias at ss, 1.08 V, 85 C} 920 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -500 0 0 {name=MP2 l=15u w=0.53u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -530 0 0 {name=p43 lab=vdd}
+C {lab_pin.sym} 940 -500 0 0 {name=p44 lab=pcas}
+C {lab_pin.sym} 980 -500 0 0 {name=p45 lab=vdd}
+C {lab_pin.sym} 980 -470 0 0 {name=p46 lab=pcas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MP3 l=30u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -530 0 0 {name=p47 lab=vdd}
+C {lab_pin.sym} 1080 -500 0 0 {name=p48 lab=pcas}
+C {lab_pin.sym} 1120 -500 0 0 {name=p49 lab=vdd}
+C {lab_pin.sym} 1120 -470 0 0 {name=p50 lab=cascode_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MB l=38u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 0 {name=p51 lab=cascode_gate}
+C {lab_pin.sym} 1080 -300 0 0 {name=p52 lab=cascode_gate}
+C {lab_pin.sym} 1120 -300 0 0 {name=p53 lab=vss}
+C {lab_pin.sym} 1120 -270 0 0 {name=p54 lab=vss}
 
-T {POWER-DOWN} 1120 -640 0 0 0.3 0.3 {}
-T {en low pulls pbias and pcas to vdd and sinks the input current to vss} 1120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -500 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -530 0 0 {name=p45 lab=vdd}
-C {lab_pin.sym} 1140 -500 0 0 {name=p46 lab=en_slow}
-C {lab_pin.sym} 1180 -500 0 0 {name=p47 lab=vdd}
-C {lab_pin.sym} 1180 -470 0 0 {name=p48 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -380 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -410 0 0 {name=p49 lab=vdd}
-C {lab_pin.sym} 1140 -380 0 0 {name=p50 lab=en_slow}
-C {lab_pin.sym} 1180 -380 0 0 {name=p51 lab=vdd}
-C {lab_pin.sym} 1180 -350 0 0 {name=p52 lab=pcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -180 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -210 0 0 {name=p53 lab=ibias}
-C {lab_pin.sym} 1140 -180 0 0 {name=p54 lab=en_b}
-C {lab_pin.sym} 1180 -180 0 0 {name=p55 lab=vss}
-C {lab_pin.sym} 1180 -150 0 0 {name=p56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -380 0 0 {name=MI1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -410 0 0 {name=p57 lab=vdd}
-C {lab_pin.sym} 1380 -380 0 0 {name=p58 lab=en}
-C {lab_pin.sym} 1420 -380 0 0 {name=p59 lab=vdd}
-C {lab_pin.sym} 1420 -350 0 0 {name=p60 lab=en_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=MI2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -210 0 0 {name=p61 lab=en_b}
-C {lab_pin.sym} 1380 -180 0 0 {name=p62 lab=en}
-C {lab_pin.sym} 1420 -180 0 0 {name=p63 lab=vss}
-C {lab_pin.sym} 1420 -150 0 0 {name=p64 lab=vss}
-T {0.15/4 inverters release the switches over 4 ns to 8 ns at tt, not on the en buffer's 0.24 ns edge, which stalled the solver} 1380 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -380 0 0 {name=MI3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -410 0 0 {name=p71 lab=vdd}
-C {lab_pin.sym} 1540 -380 0 0 {name=p72 lab=en_b}
-C {lab_pin.sym} 1580 -380 0 0 {name=p73 lab=vdd}
-C {lab_pin.sym} 1580 -350 0 0 {name=p74 lab=en_slow}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -180 0 0 {name=MI4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -210 0 0 {name=p75 lab=en_slow}
-C {lab_pin.sym} 1540 -180 0 0 {name=p76 lab=en_b}
-C {lab_pin.sym} 1580 -180 0 0 {name=p77 lab=vss}
-C {lab_pin.sym} 1580 -150 0 0 {name=p78 lab=vss}
+T {POWER-DOWN} 1300 -640 0 0 0.3 0.3 {}
+T {en low pulls pbias and pcas to vdd and sinks the input current to vss} 1300 -610 0 0 0.2 0.2 {}
+T {MP3 then turns off and MB and MD discharge cascode_gate and mirror_gate} 1300 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -500 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -530 0 0 {name=p55 lab=vdd}
+C {lab_pin.sym} 1320 -500 0 0 {name=p56 lab=en_slow}
+C {lab_pin.sym} 1360 -500 0 0 {name=p57 lab=vdd}
+C {lab_pin.sym} 1360 -470 0 0 {name=p58 lab=pbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -380 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -410 0 0 {name=p59 lab=vdd}
+C {lab_pin.sym} 1320 -380 0 0 {name=p60 lab=en_slow}
+C {lab_pin.sym} 1360 -380 0 0 {name=p61 lab=vdd}
+C {lab_pin.sym} 1360 -350 0 0 {name=p62 lab=pcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -180 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -210 0 0 {name=p63 lab=ibias}
+C {lab_pin.sym} 1320 -180 0 0 {name=p64 lab=en_b}
+C {lab_pin.sym} 1360 -180 0 0 {name=p65 lab=vss}
+C {lab_pin.sym} 1360 -150 0 0 {name=p66 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -380 0 0 {name=MI1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 -410 0 0 {name=p67 lab=vdd}
+C {lab_pin.sym} 1560 -380 0 0 {name=p68 lab=en}
+C {lab_pin.sym} 1600 -380 0 0 {name=p69 lab=vdd}
+C {lab_pin.sym} 1600 -350 0 0 {name=p70 lab=en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MI2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -210 0 0 {name=p71 lab=en_b}
+C {lab_pin.sym} 1560 -180 0 0 {name=p72 lab=en}
+C {lab_pin.sym} 1600 -180 0 0 {name=p73 lab=vss}
+C {lab_pin.sym} 1600 -150 0 0 {name=p74 lab=vss}
+T {0.15/4 inverters release the switches over 4 ns to 8 ns at tt, not on the en buffer's 0.24 ns edge, which stalled the solver} 1560 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -380 0 0 {name=MI3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 -410 0 0 {name=p75 lab=vdd}
+C {lab_pin.sym} 1720 -380 0 0 {name=p76 lab=en_b}
+C {lab_pin.sym} 1760 -380 0 0 {name=p77 lab=vdd}
+C {lab_pin.sym} 1760 -350 0 0 {name=p78 lab=en_slow}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -180 0 0 {name=MI4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 -210 0 0 {name=p79 lab=en_slow}
+C {lab_pin.sym} 1720 -180 0 0 {name=p80 lab=en_b}
+C {lab_pin.sym} 1760 -180 0 0 {name=p81 lab=vss}
+C {lab_pin.sym} 1760 -150 0 0 {name=p82 lab=vss}
 
-T {WIRE LOADS} 1640 -640 0 0 0.3 0.3 {}
-T {estimated wire loads; pbias and pcas run across the core} 1640 -610 0 0 0.2 0.2 {}
-C {capa.sym} 1680 -500 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 1680 -530 0 0 {name=p65 lab=mirror_gate}
-C {lab_pin.sym} 1680 -470 0 0 {name=p66 lab=vss}
-C {capa.sym} 1780 -500 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 1780 -530 0 0 {name=p67 lab=pbias}
-C {lab_pin.sym} 1780 -470 0 0 {name=p68 lab=vss}
-C {capa.sym} 1880 -500 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 1880 -530 0 0 {name=p69 lab=pcas}
-C {lab_pin.sym} 1880 -470 0 0 {name=p70 lab=vss}
+T {WIRE LOADS} 1820 -640 0 0 0.3 0.3 {}
+T {estimated wire loads; pbias and pcas run across the core} 1820 -610 0 0 0.2 0.2 {}
+C {capa.sym} 1860 -500 0 0 {name=CW1 m=1 value=2f}
+C {lab_pin.sym} 1860 -530 0 0 {name=p83 lab=mirror_gate}
+C {lab_pin.sym} 1860 -470 0 0 {name=p84 lab=vss}
+C {capa.sym} 1960 -500 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 1960 -530 0 0 {name=p85 lab=pbias}
+C {lab_pin.sym} 1960 -470 0 0 {name=p86 lab=vss}
+C {capa.sym} 2060 -500 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} 2060 -530 0 0 {name=p87 lab=pcas}
+C {lab_pin.sym} 2060 -470 0 0 {name=p88 lab=vss}
