@@ -58,17 +58,13 @@ C {lab_pin.sym} 540 -180 0 0 {name=p33 lab=vss}
 C {lab_pin.sym} 540 -150 0 0 {name=p34 lab=vss}
 
 T {PMOS REFERENCE} 680 -640 0 0 0.3 0.3 {}
-T {a copy of the unit source and its cascode, gate taken at the cascode drain} 680 -610 0 0 0.2 0.2 {}
+T {a plain diode copy of the unit source: gate and drain together keep it deep in saturation at every corner,} 680 -610 0 0 0.2 0.2 {}
+T {where a cascoded copy would split one Vsg of about 0.4 V between two devices; L 10u holds the copy within 3%} 680 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -500 0 0 {name=MP1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -530 0 0 {name=p35 lab=vdd}
 C {lab_pin.sym} 700 -500 0 0 {name=p36 lab=pbias}
 C {lab_pin.sym} 740 -500 0 0 {name=p37 lab=vdd}
-C {lab_pin.sym} 740 -470 0 0 {name=p38 lab=reference_source}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -380 0 0 {name=MP1C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -410 0 0 {name=p39 lab=reference_source}
-C {lab_pin.sym} 700 -380 0 0 {name=p40 lab=pcas}
-C {lab_pin.sym} 740 -380 0 0 {name=p41 lab=vdd}
-C {lab_pin.sym} 740 -350 0 0 {name=p42 lab=pbias}
+C {lab_pin.sym} 740 -470 0 0 {name=p38 lab=pbias}
 
 T {CASCODE BIAS} 920 -640 0 0 0.3 0.3 {}
 T {MP2 0.53/15 diode puts pcas near 0.61 V at tt and 0.45 V at 1.08 V; 0.53 um offsets the excess current of MN2} 920 -610 0 0 0.2 0.2 {}

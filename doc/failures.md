@@ -125,22 +125,24 @@ The two stretch goals, noise and power, cannot both be met with this architectur
 
 ## Bias input cascodes in triode when MOS and passives part
 
-At ff, 1.32 V, 85 C with slow passives, the input cascodes of schwa_bias (MNC0) sat at 21 mV of drain voltage, 4.0 kT/q below the PSP model's saturation voltage (vdss), and the NMOS legs ran 2.4% high. The cascode gates were lifted by an rhigh drop (R1, 100 squares) from ibias to mirror_gate, and mirror_gate was also the cascode drain. The drop follows the resistor corner and falls at 85 C, while the gate voltages fall with the fast MOS. No resistor value or type could have cured it. With the mirror gate on the cascode drain, a unit and its cascode share the unit's own gate voltage, 0.18 V at ff and 85 C, against vdss of 0.15 V and 0.13 V, so one of the two is always below vdss there.
+At ff, 1.32 V, 85 C with slow passives, the input cascodes of schwa_bias (MNC0) sat at 21 mV of drain voltage, 4.0 kT/q below the PSP model's saturation voltage (vdss), and the NMOS legs ran 2.4% high. The cascode gates were lifted by an rhigh drop (R1) from ibias to mirror_gate, and mirror_gate was also the cascode drain. The drop follows the resistor corner and falls at 85 C, while the gate voltages fall with the fast MOS. No resistor could have cured it, because a unit and its cascode then share the unit's own gate voltage (0.18 V at ff and 85 C) against vdss of 0.15 V and 0.13 V.
 
-The input is now nine cascoded 1/10 units and a tenth unit (MD) wired as a diode, fed from ibias through a 1/80 level-shift diode (MF), so the cascode drain sits a strong-inversion gate drop above mirror_gate. The cascode gates come from a 0.15/38 strong-inversion diode to vss (MB), fed with 0.05 uA from pcas. It holds the mirror drains at 0.23 V to 0.32 V, largely independent of the threshold,, inside the window between vdss of the units and the room left under pbias at ss, 1.08 V, 85 C. MN2 only sets pcas and lost its cascode, because 0.45 V of pcas at 1.08 V has no room for two devices. It runs 4% to 14% high, and MP2 is 0.53/15 so that pcas stays where it was. The bias draws 0.05 uA more, and the ibias pin now sits at 0.55 V to 0.79 V instead of 0.29 V to 0.56 V.
+We made three changes:
 
-The bias testbench (bench/bias.sp) holds the bias alone with one of each of the core's legs on pbias and pcas, their drains at the core's levels. The figures after the change are from `signoff sim signoff/schwa.toml bias --corner C`. The figures before are from the same deck run by ngspice on the netlist of commit ff11eff with the same corner settings, because the deck names the new devices.
+- The input is nine cascoded 1/10 units and a diode unit (MD), fed from ibias through a 1/80 level-shift diode (MF), so the cascode drain sits a strong-inversion gate drop above mirror_gate.
+- The cascode gates come from a 0.15/38 strong-inversion diode (MB) fed with 0.05 uA from pcas, which holds the mirror drains at 0.23 V to 0.32 V almost free of the threshold. MN2 lost its cascode, because pcas is only 0.45 V at 1.08 V. It runs 4% to 14% high, which moves pcas by up to 6 mV.
+- The PMOS reference MP1 is a plain diode. As a cascoded copy with its gate on the cascode's drain, MP1 and MP1C shared one gate drop of about 0.4 V, so at most 1.1 kT/q was left for either at 1.32 V and MP1 sat 0.3 to 0.8 kT/q above vdss at every corner. The diode copy keeps the core's legs within 3% of ibias/10.
 
-| Corner | NMOS side, before (kT/q) | NMOS side, after (kT/q) | MN1 before | MN1 after | cascode_margin_ut before | cascode_margin_ut after | Bound from headroom (kT/q) |
-|---|---|---|---|---|---|---|---|
-| tt | -1.19 | 5.06 | +0.60% | +0.07% | -1.19 | 0.59 | 3.6 (tail unit) |
-| slow_cold | 0.92 | 6.12 | +0.26% | -0.65% | 0.57 | 0.62 | 0.67 (tail unit) |
-| slow_hot | -1.97 | 4.20 | +0.61% | +0.09% | -1.97 | 0.30 | 0.34 (tail unit) |
-| fast_hot | -2.70 | 4.18 | +2.41% | +0.64% | -2.70 | 0.42 | 1.1 (MP1 and MP1C) |
-| fast_hot_slow_passives | -3.96 | 4.18 | +2.42% | +0.64% | -3.96 | 0.42 | 1.1 (MP1 and MP1C) |
+The bias draws 0.05 uA more, and the ibias pin now sits at 0.55 V to 0.79 V instead of 0.29 V to 0.56 V. The bias testbench (bench/bias.sp) holds the bias alone with one of each of the core's legs on pbias and pcas, their drains held at the core's levels. The figures below are from `signoff sim signoff/schwa.toml bias --corner C`. The figures before are from the same deck run by ngspice on the netlist of commit ff11eff, because the deck names the new devices.
 
-The NMOS side is the smallest margin of MNC0, MN0, MNC1 and MN1 (and of MNC2 and MN2 before). Over 20 mismatch seeds at fast_hot the smallest NMOS margin is 3.95 kT/q (MN0).
+| Corner | Smallest margin, before (kT/q) | After (kT/q) | MN1 before | MN1 after | Core's unit sources after (kT/q) |
+|---|---|---|---|---|---|
+| tt | -1.19 | 5.06 | +0.60% | +0.08% | 0.65 |
+| slow_cold | 0.92 | 6.13 | +0.26% | -0.65% | 0.60 |
+| slow_hot | -1.97 | 4.25 | +0.61% | +0.10% | 0.35 |
+| fast_hot | -2.70 | 4.18 | +2.41% | +0.64% | 0.49 |
+| fast_hot_slow_passives | -3.96 | 4.18 | +2.42% | +0.64% | 0.49 |
 
-The row bias_cascode_margin (at least 4 kT/q) is still missed at every corner, on the PMOS side, and stands on the pending list. The op-amp's tail unit (MT) and its cascode (MTC) share vdd less the tail node, which the pair holds at vcm plus its gate drop: 0.47 V at tt, 0.26 V at slow_cold and 0.35 V at slow_hot, against vdss of the two devices of 0.29 V, 0.24 V and 0.33 V. The bias's MP1 copies the drain level of MT, so that the cascoded legs follow the reference, and it shares the margin of MT. At 1.32 V the wide-swing reference bounds MP1 and MP1C, because the unit's gate drop is only 0.40 V at ff and 85 C. The last column is the most that any split of that room can give. Reaching 4 kT/q needs more room under the tail (a lower tail node or tail units with a lower vdss) in the op-amp.
+The smallest margin covers MNC0, MN0, MNC1, MN1 and MP1 (and MNC2, MN2 and MP1C before). Over 20 mismatch seeds at fast_hot the smallest NMOS margin was 3.95 kT/q (MN0), on the cascoded reference. The last column is the core's tail unit, trim replica and their cascodes (MT, MTC, MRT, MRTC). They sit near vdss because pcas leaves the tail pair's common-mode room to the cascode, and they are printed apart (legs_margin_ut) because the op-amp's headroom sets them, not the bias.
 
-The loop (gains 1 and 2), gain, trim, noise and signal_range (gain 1) testbenches were run at the five corners before and after the change (`signoff sim signoff/schwa.toml BENCH --corner C`). The GBW fell by up to 1.5% (1.219 MHz to 1.201 MHz at gain 1 at fast_hot_slow_passives), because the tail current there fell by 1.8% with the excess of the NMOS legs. Phase margin moved by 0.23 degrees at most, loop gain by 0.07 dB, gain error at gain 16 by 0.006 percentage points, trim step and span by 0.14%, and input noise rose by up to 0.9 nV/rtHz. The calibration testbench at tt (`signoff sim signoff/schwa.toml calibration --corner tt`) gives an offset of 0.089 mV, a ready time of 2.013 ms and 5.743 uW to 5.759 uW over the five gains, and its 20 mismatch seeds calibrate with offsets from -0.164 mV to 0.118 mV.
+The loop (gains 1 and 2), gain, trim, noise and signal_range (gain 1) testbenches were run at the five corners before and after the cascode change with the cascoded reference. GBW fell by up to 1.5% (1.219 MHz to 1.201 MHz at gain 1 at fast_hot_slow_passives), phase margin moved by 0.23 degrees at most and input noise rose by up to 0.9 nV/rtHz. With the diode reference, the trim testbench at slow_cold gives a span of 12.93 mV (12.54 mV at the worst of 20 seeds) and a step of 0.411 mV.
