@@ -122,3 +122,27 @@ Input noise at gain 16 is 167.6 nV/rtHz at slow_hot against the 150 nV/rtHz stre
 The ladder cannot go below the specification's 4 MOhm at fast_hot, so it gives 5 nV/rtHz at most. The pair's thermal noise falls only as its gm rises, and in weak inversion that takes tail current. Attempt 2 meets the noise goal but breaks gm2/gm1 (at least 10). Attempt 3 restores it with 1.5 times the second-stage current, but adds about 1.7 uA of supply current (0.19 uA of tail, 1.54 uA of second stage), which comes to about 7.8 uW at tt when scaled from the calibration testbench's 5.71 uW. That misses the 6 uW power stretch. Its trim step of 0.303 mV at slow_hot would also fall below 0.3 mV at slow_cold unless the DAC's unit current grew with gm1, which adds DAC noise and current. The extracted core loses about 7 degrees of margin at gain 1 against the schematic, so attempt 3 would sit near the 55-degree limit after extraction.
 
 The two stretch goals, noise and power, cannot both be met with this architecture and the 4 MOhm ladder. We kept the design as built, which meets the power stretch and every binding row with margin. The noise row stays on the pending list with its best figure.
+
+## Bias input cascodes in triode when MOS and passives part
+
+At ff, 1.32 V, 85 C with slow passives, the input cascodes of schwa_bias (MNC0) sat at 21 mV of drain voltage, 4.0 kT/q below the PSP model's saturation voltage (vdss), and the NMOS legs ran 2.4% high. The cascode gates were lifted by an rhigh drop (R1) from ibias to mirror_gate, and mirror_gate was also the cascode drain. The drop follows the resistor corner and falls at 85 C, while the gate voltages fall with the fast MOS. No resistor could have cured it, because a unit and its cascode then share the unit's own gate voltage (0.18 V at ff and 85 C) against vdss of 0.15 V and 0.13 V.
+
+We made three changes:
+
+- The input is nine cascoded 1/10 units and a diode unit (MD), fed from ibias through a 1/80 level-shift diode (MF), so the cascode drain sits a strong-inversion gate drop above mirror_gate.
+- The cascode gates come from a 0.15/38 strong-inversion diode (MB) fed with 0.05 uA from pcas, which holds the mirror drains at 0.23 V to 0.32 V almost free of the threshold. MN2 lost its cascode, because pcas is only 0.45 V at 1.08 V. It runs 4% to 14% high, which moves pcas by up to 6 mV.
+- The PMOS reference MP1 is a plain diode. As a cascoded copy with its gate on the cascode's drain, MP1 and MP1C shared one gate drop of about 0.4 V, so at most 1.1 kT/q was left for either at 1.32 V and MP1 sat 0.3 to 0.8 kT/q above vdss at every corner. The diode copy keeps the core's legs within 3% of ibias/10.
+
+The bias draws 0.05 uA more, and the ibias pin now sits at 0.55 V to 0.79 V instead of 0.29 V to 0.56 V. The bias testbench (bench/bias.sp) holds the bias alone with one of each of the core's legs on pbias and pcas, their drains held at the core's levels. The figures below are from `signoff sim signoff/schwa.toml bias --corner C`. The figures before are from the same deck run by ngspice on the netlist of commit ff11eff, because the deck names the new devices.
+
+| Corner | Smallest margin, before (kT/q) | After (kT/q) | MN1 before | MN1 after | Core's unit sources after (kT/q) |
+|---|---|---|---|---|---|
+| tt | -1.19 | 5.06 | +0.60% | +0.08% | 0.65 |
+| slow_cold | 0.92 | 6.13 | +0.26% | -0.65% | 0.60 |
+| slow_hot | -1.97 | 4.25 | +0.61% | +0.10% | 0.35 |
+| fast_hot | -2.70 | 4.18 | +2.41% | +0.64% | 0.49 |
+| fast_hot_slow_passives | -3.96 | 4.18 | +2.42% | +0.64% | 0.49 |
+
+The smallest margin covers MNC0, MN0, MNC1, MN1 and MP1 (and MNC2, MN2 and MP1C before). Over 20 mismatch seeds at fast_hot the smallest NMOS margin was 3.95 kT/q (MN0), on the cascoded reference. The last column is the core's tail unit, trim replica and their cascodes (MT, MTC, MRT, MRTC). They sit near vdss because pcas leaves the tail pair's common-mode room to the cascode, and they are printed apart (legs_margin_ut) because the op-amp's headroom sets them, not the bias.
+
+The loop (gains 1 and 2), gain, trim, noise and signal_range (gain 1) testbenches were run at the five corners before and after the cascode change with the cascoded reference. GBW fell by up to 1.5% (1.219 MHz to 1.201 MHz at gain 1 at fast_hot_slow_passives), phase margin moved by 0.23 degrees at most and input noise rose by up to 0.9 nV/rtHz. With the diode reference, the trim testbench at slow_cold gives a span of 12.93 mV (12.54 mV at the worst of 20 seeds) and a step of 0.411 mV.
