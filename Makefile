@@ -66,7 +66,7 @@ $(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rt
 	test -f $@ || { cat $(COSIM)/vlnggen_scrambled.log; exit 1; }
 
 # unit tests of the project's own scripts, the kit-rule scripts on the drawn
-# core, then the drawn core's sign-off and the whole sign-off
+# cells, then each drawn cell's sign-off and the whole sign-off
 test: setup all
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rules
@@ -88,28 +88,32 @@ sim: all
 	signoff sim signoff/schwa.toml $(BENCH) --corner $(CORNER)
 
 # own scripts for two of the kit's rules (LU.b and the wide-metal spaces) on
-# the drawn core; both run, and a missing layout fails
-CORE_GDS ?= $(BUILD)/layout/schwa_core.gds
+# every drawn cell; all run, and a missing layout fails
 rules:
-	@test -f $(CORE_GDS) || { echo "no layout $(CORE_GDS)"; exit 1; }
 	@status=0; \
-	python3 checks/latchup_tap_reach.py $(CORE_GDS) || status=1; \
-	python3 checks/wide_metal_space.py $(CORE_GDS) || status=1; \
+	for gds in $(DRAWN:%=$(BUILD)/layout/%.gds); do \
+	  if [ ! -f $$gds ]; then echo "no layout $$gds"; status=1; continue; fi; \
+	  echo "$$gds:"; \
+	  python3 checks/latchup_tap_reach.py $$gds || status=1; \
+	  python3 checks/wide_metal_space.py $$gds || status=1; \
+	done; \
 	exit $$status
 
 # LAYOUT
-# The drawn core from its Magic script. Magic carries on past a script error,
-# so the GDS is removed first and a missing one fails the target.
+# Each drawn cell from its Magic script, which works in its own folder under
+# build/layout. Magic carries on past a script error, so the GDS is removed
+# first and a missing one fails the target.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := schwa_core
 .PHONY: layout
 all: layout
-layout: $(BUILD)/layout/schwa_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/schwa_core.gds: layout/schwa_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/schwa_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@test -f $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 # LONG RECORDS
 # Outside CI: 1000 model draws of the offset before and after trim at tt and

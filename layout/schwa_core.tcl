@@ -35,86 +35,19 @@ proc count {group} { return [lindex $::size($group) 3] }
 # no longer than this (um).
 set strip_max 140
 
+source layout/procs.tcl
 drc off
-set build [file join [pwd] build layout]
+set build [file join [pwd] build layout schwa_core]
 file mkdir $build
 cd $build
 foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
 cellname create schwa_core
 load schwa_core
 
-# GEOMETRY HELPERS
-proc grid {value} { return [expr {round($value * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc pad {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# one via between metal n and n+1, with landing pads on both
-proc via {n x y} {
-    if {$n == 5} {
-        pad metal5 $x $y 0.5
-        pad metal6 $x $y 1.0
-        pad via5 $x $y 0.31
-    } else {
-        pad metal$n $x $y 0.25
-        pad metal[expr {$n + 1}] $x $y 0.25
-        pad via$n $x $y 0.13
-    }
-}
-
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
-}
-
-# DEVICES
-# A device is placed by its lower-left corner. The kit's generator draws each
-# size once and later copies reuse that cell.
-proc device {inst group x y {params {}}} {
-    global size cellof bbox
-    lassign $size($group) model w l
-    if {$model in {rhigh rppd}} {
-        set params [concat [list w $w l $l bar 0 guard 0] $params]
-    } elseif {$w < 0.5 && $model ne "cap_cmim"} {
-        # The generator's vias and bottom gate contact on a minimum device
-        # break Metal1 and Via1 rules, so such devices are wired on Metal1.
-        set params [concat [list w $w l $l viasrc 0 viadrn 0 viagate 0 botc 0] $params]
-    } else {
-        set params [concat [list w $w l $l] $params]
-    }
-    set key "$model $params"
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {[info exists cellof($key)]} {
-        getcell $cellof($key)
-        identify $inst
-    } else {
-        magic::gencell sg13g2::$model $inst {*}$params
-        set cellof($key) [instance list celldef $inst]
-    }
-    select cell $inst
-    set bbox($inst) [box values]
-    select clear
-    if {$model eq "rhigh"} { lappend ::rhigh_boxes {*}$bbox($inst) }
-    return $bbox($inst)
-}
-
-proc width {inst} { lassign $::bbox($inst) x1 y1 x2 y2; return [expr {$x2 - $x1}] }
-proc height {inst} { lassign $::bbox($inst) x1 y1 x2 y2; return [expr {$y2 - $y1}] }
-
-proc pin {inst term} {
-    findlabel $inst/$term
-    lassign [box values] x y
-    return [list $x $y]
-}
-
 # DROPS AND TRACKS
 # Every net has one Metal4 track below the cells. A pin reaches it by a Metal3
 # drop straight down, so drops of different nets must never share an x.
 set drops {}
-set rhigh_boxes {}
 proc drop {net x y} {
     lappend ::drops [list $net [grid $x] [grid $y]]
     pad metal3 $x $y 0.25
@@ -182,16 +115,15 @@ proc tie_end {inst term} {
 }
 
 # RINGS
-# box is the ring's centre line; the kit's procedures draw the ties
+# Each ring reaches its net by one drop, at the left end of its lower edge
+# unless a tap position is given.
 proc ptap_ring {net x1 y1 x2 y2 {tap {}}} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    sg13g2::subconn_guard_draw
+    guard_ring $x1 $y1 $x2 $y2
     if {$tap ne "none"} { ring_drop $net [expr {$tap eq "" ? $x1 : $tap}] $y1 }
 }
 
 proc nwell_ring {net x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    sg13g2::nwell_draw
+    well_ring $x1 $y1 $x2 $y2
     ring_drop $net $x1 $y1
 }
 
@@ -646,26 +578,5 @@ foreach port {vdd vss inp inn out vcm pbias pcas t5 t4 t3 t2 t1 t0 search} {
     label $port c metal4
 }
 
-select top cell
-writeall force
-gds write schwa_core_drawn
-
-# RESISTOR IMPLANTS
-# Magic writes rhigh and rppd without EXTBlock, and rhigh without nSD, so
-# they are added to the GDS with the extents of the kit's own resistor cells.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-bodies = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-corners = [float(value) for value in sys.argv[2].split()]
-marked = db.Region([db.Box(*(round(value * 1000) for value in corners[k:k + 4])) for k in range(0, len(corners), 4)])
-heads = bodies.sized(180, 610)
-top.shapes(layout.layer(7, 0)).insert(heads.interacting(marked).merged())
-top.shapes(layout.layer(111, 0)).insert((heads + bodies.sized(200, 0)).merged())
-layout.write(sys.argv[3])
-} schwa_core_drawn.gds $rhigh_boxes schwa_core.gds 2>@stderr
+write_gds schwa_core [file join .. schwa_core.gds]
 quit -noprompt

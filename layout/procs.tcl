@@ -1,0 +1,104 @@
+# GEOMETRY
+proc grid {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# one via between metal n and n+1, with landing pads on both
+proc via {n x y} {
+    if {$n == 5} {
+        pad metal5 $x $y 0.5
+        pad metal6 $x $y 1.0
+        pad via5 $x $y 0.31
+    } else {
+        pad metal$n $x $y 0.25
+        pad metal[expr {$n + 1}] $x $y 0.25
+        pad via$n $x $y 0.13
+    }
+}
+
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+}
+
+# DEVICES
+# A device is placed by its lower-left corner, with its size from the global
+# array size (model, w, l, ...). The kit's generator draws each size once and
+# later copies reuse that cell.
+set rhigh_boxes {}
+proc device {inst group x y {params {}}} {
+    global size cellof bbox
+    lassign $size($group) model w l
+    if {$model in {rhigh rppd}} {
+        set params [concat [list w $w l $l bar 0 guard 0] $params]
+    } elseif {$w < 0.5 && $model ne "cap_cmim"} {
+        # The generator's vias and bottom gate contact on a minimum device
+        # break Metal1 and Via1 rules, so such devices are wired on Metal1.
+        set params [concat [list w $w l $l viasrc 0 viadrn 0 viagate 0 botc 0] $params]
+    } else {
+        set params [concat [list w $w l $l] $params]
+    }
+    set key "$model $params"
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {[info exists cellof($key)]} {
+        getcell $cellof($key)
+        identify $inst
+    } else {
+        magic::gencell sg13g2::$model $inst {*}$params
+        set cellof($key) [instance list celldef $inst]
+    }
+    select cell $inst
+    set bbox($inst) [box values]
+    select clear
+    if {$model eq "rhigh"} { lappend ::rhigh_boxes {*}$bbox($inst) }
+    return $bbox($inst)
+}
+
+proc width {inst} { lassign $::bbox($inst) x1 y1 x2 y2; return [expr {$x2 - $x1}] }
+proc height {inst} { lassign $::bbox($inst) x1 y1 x2 y2; return [expr {$y2 - $y1}] }
+
+proc pin {inst term} {
+    findlabel $inst/$term
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# RINGS
+# The box is the ring's centre line; the kit's procedures draw the ties.
+proc guard_ring {x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    sg13g2::subconn_guard_draw
+}
+
+proc well_ring {x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    sg13g2::nwell_draw
+}
+
+# GDS AND RESISTOR IMPLANTS
+# Magic writes rhigh and rppd without EXTBlock, and rhigh without nSD, so
+# they are added to the GDS with the extents of the kit's own resistor cells.
+proc write_gds {cell target} {
+    select top cell
+    writeall force
+    gds write ${cell}_drawn
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+bodies = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+corners = [float(value) for value in sys.argv[2].split()]
+marked = db.Region([db.Box(*(round(value * 1000) for value in corners[k:k + 4])) for k in range(0, len(corners), 4)])
+heads = bodies.sized(180, 610)
+top.shapes(layout.layer(7, 0)).insert(heads.interacting(marked).merged())
+top.shapes(layout.layer(111, 0)).insert((heads + bodies.sized(200, 0)).merged())
+layout.write(sys.argv[3])
+} ${cell}_drawn.gds $::rhigh_boxes $target 2>@stderr
+}
