@@ -81,18 +81,6 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=18.25e-6 l=18.25
 C {lab_pin.sym} 1200 -30 0 0 {name=p43 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=p44 lab=inn}
 
-T {ESTIMATED WIRE LOADS} 1360 -240 0 0 0.3 0.3 {}
-T {inn and inp run across the cell to the pair} 1360 -200 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1400 -30 0 0 {name=p45 lab=inn}
-C {lab_pin.sym} 1400 30 0 0 {name=p46 lab=vss}
-C {capa.sym} 1500 0 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 1500 -30 0 0 {name=p47 lab=inp}
-C {lab_pin.sym} 1500 30 0 0 {name=p48 lab=vss}
-C {capa.sym} 1600 0 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 1600 -30 0 0 {name=p49 lab=out}
-C {lab_pin.sym} 1600 30 0 0 {name=p50 lab=vss}
-
 C {iopin.sym} -300 -400 0 0 {name=p51 lab=vdd}
 C {iopin.sym} -300 -380 0 0 {name=p52 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p53 lab=out}
