@@ -96,6 +96,12 @@ The core is drawn by layout/schwa_core.tcl in Magic with the kit's device genera
 
 ![schwa_core layout](doc/schwa_core_layout.png)
 
+The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,988 um2). Its 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, and a dummy strip at each end has both heads on the guard ring. The joints that cross the array are nested in bands above and below the strips. Each tap (n1, n2, n4, n8 and out) leaves its strip's head on a wire of its own, apart from the bar that carries the ladder current. The switches, their inverters and the lead capacitor sit under the array. Both scripts take their drawing procedures from layout/procs.tcl, and `make rules` runs the LU.b and wide-metal spacing scripts on both GDS files.
+
+![schwa_ladder layout](doc/schwa_ladder_layout.png)
+
+Magic extracts the body of every rhigh strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. These nodes slow transient runs without moving their figures. At tt, one calibration run took 135 s of analysis with the extracted ladder against 92 s with its schematic (`signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1`, and the same with a copy of the configuration that lacks the ladder's `layout` key). The sampling testbench at gain 16 (`signoff sim signoff/schwa.toml sampling --corner tt --at gain=16`) took 77 s against 36 s of wall time. Its deck rerun in ngspice with the 128 capacitors between body nodes and other nets deleted took 35 s, and the acquisition time moved from 20.522 us to 20.516 us.
+
 ## Set-up
 
 On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, Magic, Netgen, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`), two commands do all the set-up:
@@ -103,9 +109,9 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | Command | What it does |
 |---|---|
 | `make calibration` | installs the Python packages, builds the netlists and the co-simulated logic, and runs the whole circuit's calibration testbench at tt, printing its figures |
-| `make test` | the same set-up and the drawn core's GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the core, `signoff run signoff/schwa_core.toml` and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
+| `make test` | the same set-up and the drawn cells' GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the drawn cells, `signoff run signoff/schwa_core.toml`, `signoff run signoff/schwa_ladder.toml` and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
 
-`signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+`signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn cells' DRC and LVS, extracts them, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
 `make offset-record` writes the model's offset record (its tables and histogram, under doc/) from the last whole sign-off run in the tree. It is not part of CI.
 
@@ -136,13 +142,13 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 | Folder | Contents |
 |---|---|
 | circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
-| layout/ | the Magic script that draws schwa_core |
+| layout/ | the Magic scripts that draw schwa_core and schwa_ladder, and their shared drawing procedures |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
 | model/ | the Python model of errors and noise, its testbench command, and the offset record |
 | flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints and timing script |
 | bench/ | one ngspice testbench per figure group, the ADC load, the calibration figures script, the start-up testbench's logic wrapper, and the logic's Verilator testbench and Icarus reset test (bench/logic/) |
 | checks/ | own scripts for the kit's LU.b and wide-metal spacing rules |
-| signoff/ | the sign-off configurations (whole circuit, drawn core, and the crossings outside CI), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (whole circuit, drawn core, drawn ladder, and the crossings outside CI), the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the op-amp pre-sizing, the design notes, the crossings table, the offset record and the plot scripts |
 | tests/ | unit tests of the measurement code, the model and the kit-rule scripts, their own inputs (tests/cases/), and the planted faults |
 
