@@ -2,12 +2,23 @@
 
 .include $ROOT/bench/adc_load.inc
 
+* CONDITIONS
+* Defaults for the rows that set neither. signoff writes its at values as
+* .param lines both above and below the deck, and ngspice keeps the last
+* definition, so a row's value replaces these. level = 0 leaves sin at vcm,
+* as the locked rows run it. A positive level puts out at that many volts
+* (sin follows it at gain 1), reached by trimming sin below.
+.param adc_closed = 1
+.param level = 0
+.csparam level = {level}
+.csparam gain = {gain}
+
 * SUPPLY, BIAS AND REFERENCES
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 200
-Vsin sin_source 0 {vcm}
+Vsin sin_source 0 {level > 0 ? vcm + (level - vcm) / gain : vcm}
 Rsin sin_source sin 10k
 
 * LOGIC LEVELS
@@ -38,7 +49,7 @@ Rtap4 tap4_level tap4 1k
 Xbias vdd 0 ibias en pbias pcas schwa_bias
 Xcore vdd 0 inp inn_core out vcm pbias pcas t5 t4 t3 t2 t1 t0 search schwa_core
 Xladder vdd 0 out inn_ladder inp sin vcm tap4 tap3 tap2 tap1 tap0 cal follow schwa_ladder
-Xadc out vdd 0 schwa_adc_load
+Xadc out vdd 0 schwa_adc_load closed={adc_closed}
 
 * LOOP BREAK
 * The probe carries the voltage injection and Iinject the current injection.
@@ -47,15 +58,30 @@ Vprobe inn_ladder inn_core dc 0 ac 1
 Iinject 0 inn_core dc 0 ac 0
 
 .control
+* SIGNAL LEVEL
+* The amplifier's offset moves out by gain times its offset, so sin is
+* trimmed once from the first operating point to put out at the level.
+if level > 0
+  op
+  let sin_trimmed = v(sin_source) + (level - v(out)) / gain
+  alter vsin dc = $&sin_trimmed
+  op
+  let out_v = v(out)
+  echo "out_v = $&out_v"
+end
+
 * The loop gain follows Middlebrook's double injection: tv from the voltage
 * run, ti from the current run, then T = (tv ti - 1) / (tv + ti + 2).
+* The level's operating points shift the plot numbers, so the voltage run
+* is kept by name.
 ac dec 20 0.01 100meg
 let tv = -v(inn_ladder) / v(inn_core)
+set voltage_run = $curplot
 alter vprobe acmag = 0
 alter iinject acmag = 1
 ac dec 20 0.01 100meg
 let ti = -i(vprobe) / (i(vprobe) + 1)
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
@@ -69,10 +95,24 @@ meas ac mag_100k find loop_mag at = 100e3
 let pm_deg = 180 + phase_fu
 let fu_mhz = fu / 1e6
 let gbw_mhz = mag_100k * 100e3 / 1e6
+
+* GAIN MARGIN
+* Read where the phase first falls through -180 deg. A loop whose phase
+* stays above -180 deg up to 100 MHz has no such point, and prints 99 dB
+* in its place. The measure runs only when the sweep shows a crossing, so
+* a crossing that it misses leaves the figure unset and voids the run.
+let phase_min = vecmin(loop_phase)
+if phase_min > -180
+  let gain_margin_db = 99
+else
+  meas ac loop_180_db find loop_db when loop_phase = -180 fall = 1
+  let gain_margin_db = -loop_180_db
+end
 echo "a0_db = $&a0_db"
 echo "pm_deg = $&pm_deg"
 echo "fu_mhz = $&fu_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+echo "gain_margin_db = $&gain_margin_db"
 
 * loop gain and phase for the datasheet's plot
 wrdata loop.dat loop_db loop_phase

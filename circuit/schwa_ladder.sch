@@ -27,13 +27,14 @@ C {lab_pin.sym} 220 100 0 0 {name=p10 lab=vss}
 
 T {KELVIN TAPS} 360 -240 0 0 0.3 0.3 {}
 T {gain 16, 8, 4, 2, 1 at n1, n2, n4, n8, out} 360 -200 0 0 0.2 0.2 {}
-T {no current flows, so only off leakage and inn capacitance count} 360 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MPT[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2/0.13 a side: 125 kOhm at worst, 0.55 V at ss, 1.08 V and -40 C, where 0.5 um gave 500 kOhm} 360 -180 0 0 0.2 0.2 {}
+T {not wider: at gain 1 an 8 um tap took 1.2 dB off the gain margin with the ADC switch open at slow_cold, and width adds to inn} 360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MPT[4:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=p11 lab=inn}
 C {lab_pin.sym} 420 -100 0 0 {name=p12 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=p13 lab=tap4_b,tap3_b,tap2_b,tap1_b,tap0_b}
 C {lab_pin.sym} 420 -70 0 0 {name=p14 lab=n1,n2,n4,n8,out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MNT[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MNT[4:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=p15 lab=inn}
 C {lab_pin.sym} 380 100 0 0 {name=p16 lab=tap4,tap3,tap2,tap1,tap0}
 C {lab_pin.sym} 420 130 0 0 {name=p17 lab=n1,n2,n4,n8,out}
@@ -54,6 +55,8 @@ C {lab_pin.sym} 620 100 0 0 {name=p26 lab=vss}
 
 T {INPUT SELECT} 760 -240 0 0 0.3 0.3 {}
 T {inp on vcm while follow is high, on sin after calibration} 760 -200 0 0 0.2 0.2 {}
+T {sin switch 4/0.13 a side, 63 kOhm at worst: at 0.5/0.13 its 500 kOhm near mid-supply at ss, 1.08 V} 960 -180 0 0 0.2 0.2 {}
+T {and -40 C cost more gain-1 margin at 0.55 V than the tap did. The follow switch conducts only at vcm} 960 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=p27 lab=inp}
 C {lab_pin.sym} 820 -100 0 0 {name=p28 lab=vdd}
@@ -64,20 +67,21 @@ C {lab_pin.sym} 820 70 0 0 {name=p31 lab=inp}
 C {lab_pin.sym} 780 100 0 0 {name=p32 lab=follow}
 C {lab_pin.sym} 820 130 0 0 {name=p33 lab=vcm}
 C {lab_pin.sym} 820 100 0 0 {name=p34 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MPS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=p35 lab=inp}
 C {lab_pin.sym} 1020 -100 0 0 {name=p36 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=p37 lab=follow}
 C {lab_pin.sym} 1020 -70 0 0 {name=p38 lab=sin}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MNS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=p39 lab=inp}
 C {lab_pin.sym} 980 100 0 0 {name=p40 lab=follow_b}
 C {lab_pin.sym} 1020 130 0 0 {name=p41 lab=sin}
 C {lab_pin.sym} 1020 100 0 0 {name=p42 lab=vss}
 
 T {LEAD CAPACITOR} 1160 -240 0 0 0.3 0.3 {}
-T {18.25u square, 0.5 pF: carries feedback past the ladder's substrate capacitance at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=18.25e-6 l=18.25e-6 m=1 spiceprefix=X}
+T {17.25u square, 0.45 pF: carries feedback past the ladder's substrate capacitance at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
+T {and, of the sizes tried, settles the ADC's hold capacitor soonest at gain 16} 1160 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=17.25e-6 l=17.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=p43 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=p44 lab=inn}
 

@@ -93,13 +93,15 @@ C {lab_pin.sym} 940 -100 0 0 {name=p78 lab=vss}
 C {lab_pin.sym} 940 -70 0 0 {name=p79 lab=vss}
 
 T {COMPENSATION} 1120 -640 0 0 0.3 0.3 {}
-T {Cc 17.5 um square, 0.46 pF, bottom plate on out: GBW 1.2 MHz at ss 85 C} 1120 -610 0 0 0.2 0.2 {}
-T {Rz 640 squares of rppd, 167 kOhm: the zero sits in the left half plane for phase margin} 1120 -590 0 0 0.2 0.2 {}
-T {rppd moves 10% over corners where rhigh moves twofold, so one Rz suits ss cold and ff hot} 1120 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 -480 0 0 {name=RZ[3:0] w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 -510 0 0 {name=p62 lab=ld2,z1,z2,z3}
-C {lab_pin.sym} 1160 -450 0 0 {name=p63 lab=z1,z2,z3,zero}
-C {sg13g2_pr/cap_cmim.sym} 1160 -360 0 0 {name=CC model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 -390 0 0 {name=p64 lab=zero}
-C {lab_pin.sym} 1160 -330 0 0 {name=p65 lab=out}
+T {Cc 18.5 um square, 0.52 pF, bottom plate on out: as large as GBW allows, 1.08 MHz at slow_hot} 1120 -610 0 0 0.2 0.2 {}
+T {Rz 320 squares of rppd, 82 kOhm (4.6/gm2 at tt, gm2 from the model): the zero sits above crossover, so the loop gain} 1120 -590 0 0 0.2 0.2 {}
+T {falls through it. Above the zero the gain flattens near gm1 Rz, which sets the gain margin with the ADC} 1120 -570 0 0 0.2 0.2 {}
+T {switch open (10.8 dB at slow_cold). A smaller Rz costs phase margin at fast_hot (57.3 deg here)} 1120 -550 0 0 0.2 0.2 {}
+T {rppd moves 10% over corners where rhigh moves twofold, so one Rz suits ss cold and ff hot} 1120 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 -420 0 0 {name=RZ[1:0] w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -450 0 0 {name=p62 lab=ld2,z1}
+C {lab_pin.sym} 1160 -390 0 0 {name=p63 lab=z1,zero}
+C {sg13g2_pr/cap_cmim.sym} 1160 -330 0 0 {name=CC model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 -360 0 0 {name=p64 lab=zero}
+C {lab_pin.sym} 1160 -300 0 0 {name=p65 lab=out}
 

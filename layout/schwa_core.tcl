@@ -11,8 +11,8 @@ set table {
     MP   sg13_lv_pmos 1    10   30
     M5B  sg13_lv_nmos 9.75 1.5  1
     M5   sg13_lv_nmos 2    0.5  1
-    RZ   rppd         0.5  320  1
-    CC   cap_cmim     17.5 17.5 1
+    RZ   rppd         0.5  160  1
+    CC   cap_cmim     18.5 18.5 1
     MRT  sg13_lv_pmos 1    10   1
     MRTC sg13_lv_pmos 1    2    1
     MRAB sg13_lv_pmos 12   7    1

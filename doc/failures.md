@@ -122,3 +122,60 @@ Input noise at gain 16 is 167.6 nV/rtHz at slow_hot against the 150 nV/rtHz stre
 The ladder cannot go below the specification's 4 MOhm at fast_hot, so it gives 5 nV/rtHz at most. The pair's thermal noise falls only as its gm rises, and in weak inversion that takes tail current. Attempt 2 meets the noise goal but breaks gm2/gm1 (at least 10). Attempt 3 restores it with 1.5 times the second-stage current, but adds about 1.7 uA of supply current (0.19 uA of tail, 1.54 uA of second stage), which comes to about 7.8 uW at tt when scaled from the calibration testbench's 5.71 uW. That misses the 6 uW power stretch. Its trim step of 0.303 mV at slow_hot would also fall below 0.3 mV at slow_cold unless the DAC's unit current grew with gm1, which adds DAC noise and current. The extracted core loses about 7 degrees of margin at gain 1 against the schematic, so attempt 3 would sit near the 55-degree limit after extraction.
 
 The two stretch goals, noise and power, cannot both be met with this architecture and the 4 MOhm ladder. We kept the design as built, which meets the power stretch and every binding row with margin. The noise row stays on the pending list with its best figure.
+
+## Gain-1 margin near mid-supply when cold
+
+At gain 1 with out at 0.55 V, inside the slow_cold signal range, the phase margin was 62.7 degrees at slow_cold and 51.6 degrees at ss, 1.08 V, -40 C with fast passives. At that corner a 0.5/0.13 transmission gate reaches about 500 kOhm near 0.55 V, because both of its devices sit near threshold with their body effect. The gain-1 tap was the first suspect, but an 8 um tap alone moved the margin at slow_cold by less than one degree. The sin switch, 0.5/0.13 a side on inp, cost most of it.
+
+The sin switch is now 4/0.13 a side (63 kOhm at worst) and every tap 2/0.13 a side (125 kOhm at worst). A wider gain-1 tap buys little margin near mid-supply and takes about 1.2 dB off the gain margin with the ADC switch open at slow_cold, and each tap's width adds capacitance on inn. The calibration and follow switches stay 0.5/0.13, because both conduct only at vcm. The wider switches also lower the input noise at gain 16 a little (139.4 nV/rtHz at tt and 163.4 at slow_hot, against 139.9 and 164.8).
+
+| Gain 1, out at 0.55 V | Before | After |
+|---|---|---|
+| slow_cold | 62.7 deg | 70.4 deg |
+| ss, 1.08 V, -40 C, fast passives | 51.6 deg | 61.0 deg |
+
+The figures after come from `signoff sim signoff/schwa_crossings.toml loop --corner slow_cold,slow_cold_fast_passives --at gain=1 --at level=0.55`. The figures before come from the same deck run by ngspice on the circuit of commit df189ca. The loop testbench now takes the output's operating point as the parameter level, and the own rows phase_margin_range and phase_margin_range_gain2 hold the margin at 0.15 V, 0.4 V and 0.6 V at gain 1 and at 0.15 V and 0.8 V at gain 2.
+
+## Gain margin with the ADC switch open
+
+With the ADC's sampling switch open, as between samples, out carries only the switch's own capacitance, so the output pole moves far above crossover. Rz was 640 squares of rppd, far above 1/gm2, so its zero lay below crossover and the loop gain above it flattened near gm1 Rz, close to 0 dB. The phase crossed -180 degrees near 11 MHz while the loop gain was only a few dB down. At gain 1 the gain margin was 4.8 dB at slow_cold and 6.5 dB at tt, and 4.1 dB at ff, 1.32 V, -40 C.
+
+Rz is now 320 squares (two 0.5/80 bars, 82 kOhm at tt) and Cc is 18.5 um square (0.52 pF). The zero now sits above crossover, so the loop gain falls through it. An Rz near 2/gm2 to 3/gm2 would flatten the loop gain lower still, but it costs too much phase margin with the switch closed. We swept the rppd length on copies of the loop testbench's deck with the extracted core's Rz and Cc edited in place, and with Cc at 0.46 pF the closed-switch margin at fast_hot fell as the gain margin rose:
+
+| Rz (squares) | PM at gain 1, fast_hot, switch closed | GM at gain 1, slow_cold, switch open |
+|---|---|---|
+| 120 | 46.6 deg | 16.8 dB |
+| 320 | 53.2 deg | 12.4 dB |
+| 400 | 55.7 deg | 10.0 dB |
+| 640 | 62.3 deg | 4.8 dB |
+
+Cc was then raised as far as the GBW at slow_hot allows, which bought about 4 degrees at fast_hot. Both margins are now thin at their worst corner (10.8 dB and 57.3 degrees), because gm1 Rz is largest at slow_cold and the output pole lowest against crossover at fast_hot, while rppd barely moves between them.
+
+| Gain 1 | Gain margin, switch open, before | after | Phase margin, switch closed, before | after | GBW after |
+|---|---|---|---|---|---|
+| tt | 6.5 dB | 13.9 dB | 67.8 deg | 62.3 deg | 1.408 MHz |
+| slow_cold | 4.8 dB | 10.8 dB | 67.2 deg | 67.9 deg | 1.582 MHz |
+| slow_hot | 8.7 dB | 15.9 dB | 70.5 deg | 64.8 deg | 1.076 MHz |
+| fast_hot | 10.4 dB | 17.8 dB | 62.3 deg | 57.3 deg | 1.328 MHz |
+| fast_hot_slow_passives | 7.8 dB | 15.7 dB | 71.4 deg | 64.5 deg | 1.087 MHz |
+
+The figures after come from `signoff sim signoff/schwa.toml loop --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives`, and the figures before from the same deck on the circuit of commit df189ca. The loop testbench prints gain_margin_db, and the ADC load takes the switch state as the subcircuit parameter closed. The own rows gain_margin (gains 1, 2 and 16, both switch states) and phase_margin_adc_open (gains 1, 2 and 16, switch open) hold them. At ff, 1.32 V, -40 C the gain margin with the switch open is now 11.4 dB (schwa_crossings configuration). The drawn core still ends SIGNOFF PASS, with core_gbw at 1.081 MHz at slow_hot.
+
+## Acquisition at gain 16 after the ladder was rebuilt
+
+The ladder rebuilt for matching has about 1.8 pF of substrate capacitance along its 6.96 MOhm, and with its 0.5 pF lead capacitor the acquisition of the discharged hold capacitor at gain 16 took 29.7 us at slow_cold, against 22.2 us before. Charge sharing pulls out down by about 0.5 V, and the lead capacitor carries most of that step onto inn, far more than the ladder's 1/16. While the second stage slews back, current flows through the tap into inn. Once the fast loop has settled, out sits about 70 mV low and recovers as one slow mode whose time constant is close to 16 times the tap resistance times the lead capacitance (about 4 us at slow_cold, where rhigh is highest). A second, smaller mode of the ladder's distributed capacitance overshoots the band and sets the last crossing.
+
+The lead capacitor is now 17.25 um square (0.45 pF), the best of the sizes we tried with the new Rz, Cc and switches (sampling testbench at slow_cold, gain 16):
+
+| Lead capacitor | 17.0 um | 17.25 um | 17.5 um | 18.25 um | 19.25 um |
+|---|---|---|---|---|---|
+| Acquisition | 32.2 us | 26.6 us | 27.3 us | 29.1 us | 31.0 us |
+
+A 200 kOhm resistor in series with the lead capacitor gave 26.2 us and was not kept. The 2 um taps gained about 1.3 us over 0.5 um taps. No size of the loop's parts reached 22.2 us, because the slow mode rests on the ladder's resistance and its substrate capacitance. The own stretch row acquisition stays on the pending list at slow_cold.
+
+| Acquisition at gain 16 | tt | slow_cold | slow_hot | fast_hot | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| Before | 20.4 us | 29.7 us | 24.4 us | 14.5 us | 24.0 us |
+| After | 19.4 us | 26.6 us | 23.7 us | 14.3 us | 23.7 us |
+
+The figures after come from `signoff sim signoff/schwa.toml sampling --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives`, which also gives 1.7 us to 2.4 us at gain 1. The figures before come from the same deck on the circuit of commit df189ca, and the lead-capacitor sweep from copies of the deck with the size edited in place.
