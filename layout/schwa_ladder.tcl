@@ -2,17 +2,17 @@
 # group, model, w and l in um, read from the ladder's schematic
 set table {
     RS   rhigh        1.8   137
-    MPT  sg13_lv_pmos 0.5   0.13
-    MNT  sg13_lv_nmos 0.5   0.13
+    MPT  sg13_lv_pmos 2     0.13
+    MNT  sg13_lv_nmos 2     0.13
     MPC  sg13_lv_pmos 0.5   0.13
     MNC  sg13_lv_nmos 0.5   0.13
     MPV  sg13_lv_pmos 0.5   0.13
     MNV  sg13_lv_nmos 0.5   0.13
-    MPS  sg13_lv_pmos 0.5   0.13
-    MNS  sg13_lv_nmos 0.5   0.13
+    MPS  sg13_lv_pmos 4     0.13
+    MNS  sg13_lv_nmos 4     0.13
     MPI  sg13_lv_pmos 0.3   0.13
     MNI  sg13_lv_nmos 0.15  0.13
-    CL   cap_cmim     18.25 18.25
+    CL   cap_cmim     17.25 17.25
 }
 foreach {group model w l} $table {
     set size($group) [list $model $w $l]
