@@ -29,6 +29,20 @@ ROWS = [
     ("overload_recovery", "Overload recovery to 0.1%, gain 16", None),
     ("acquisition", "Acquisition to 0.5 LSB of 12 bits, gain 1", "gain=1"),
     ("acquisition", "Acquisition to 0.5 LSB of 12 bits, gain 16", "gain=16"),
+    ("phase_margin_range", "Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V", None),
+    ("phase_margin_range_gain2", "Phase margin, gain 2, out at 0.15 V and 0.8 V", None),
+    ("gain_margin", "Gain margin, gains 1, 2 and 16, ADC switch closed and open", None),
+    ("phase_margin_adc_open", "Phase margin, gains 1, 2 and 16, ADC switch open", None),
+    ("bias_cascode_margin", "Bias cascode margin above saturation", None),
+]
+
+# rows over mismatch seeds: row, words
+MISMATCH_ROWS = [
+    ("offset_mismatch", "Input offset after calibration"),
+    ("gain_error_mismatch", "Gain error at gain 16, offset taken out"),
+    ("tap_ratio_mismatch", "Larger of the gain-16 and gain-2 tap ratio errors"),
+    ("trim_step_mismatch", "Trim step"),
+    ("trim_span_mismatch", "Trim span each side of mid code"),
 ]
 
 
@@ -62,6 +76,20 @@ def characteristics(values):
     return lines
 
 
+def mismatch(values):
+    lines = ["| Characteristic | Corner | Min | Max | Seeds | Unit |", "|---|---|---|---|---|---|"]
+    for row, words in MISMATCH_ROWS:
+        for corner in ("tt", "slow_cold"):
+            entries = [e for e in values.get(row, []) if "sample" in e["where"] and corner_of(e["where"]) == corner]
+            if not entries:
+                lines.append(f"| {words} | {corner} | not run | | | |")
+                continue
+            numbers = [float(e["value"]) for e in entries]
+            lines.append(f"| {words} | {corner} | {min(numbers):.4g} | {max(numbers):.4g} | {len(numbers)} "
+                         f"| {entries[0]['unit']} |")
+    return lines
+
+
 def model_table(spec):
     rows = {}
     for corner in CORNERS:
@@ -86,6 +114,9 @@ def model_table(spec):
 
 if __name__ == "__main__":
     folder = pathlib.Path(sys.argv[1])
-    print("\n".join(characteristics(read_values(folder))))
+    values = read_values(folder)
+    print("\n".join(characteristics(values)))
+    print()
+    print("\n".join(mismatch(values)))
     print()
     print("\n".join(model_table(folder)))

@@ -203,3 +203,11 @@ A 200 kOhm resistor in series with the lead capacitor gave 26.2 us and was not k
 | After | 19.4 us | 26.6 us | 23.7 us | 14.3 us | 23.7 us |
 
 The figures after come from `signoff sim signoff/schwa.toml sampling --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives`, which also gives 1.7 us to 2.4 us at gain 1. The figures before come from the same deck on the circuit of commit df189ca, and the lead-capacitor sweep from copies of the deck with the size edited in place.
+
+With the ladder drawn, its extraction adds the wiring of the joints and taps that cross the strip array, and the same lead capacitor (17.25 um) gave 35.0 us at slow_cold in the CI run on commit 882dd20. We swept the lead capacitor again on the extracted ladder (sampling testbench at slow_cold and gain 16, one clone of the tree for each size, with the schematic and the layout table changed together):
+
+| Lead capacitor | 16.5 um | 17.25 um | 17.5 um | 17.75 um | 17.9 um | 18.05 um | 18.25 um | 19.0 um |
+|---|---|---|---|---|---|---|---|---|
+| Acquisition, extracted | 35.3 us | 35.0 us | 33.8 us | 28.2 us | 28.6 us | 28.9 us | 29.4 us | 31.2 us |
+
+The lead capacitor is now 17.75 um square (0.48 pF). At that size the same testbench gives 20.3 us at tt, 24.9 us at slow_hot and 25.0 us at fast_hot_slow_passives, and the loop testbench gives at least 74.3 degrees at gains 2 and 16 at tt, slow_cold and fast_hot.
