@@ -102,3 +102,39 @@ top.shapes(layout.layer(111, 0)).insert((heads + bodies.sized(200, 0)).merged())
 layout.write(sys.argv[3])
 } ${cell}_drawn.gds $::rhigh_boxes $target 2>@stderr
 }
+
+# CELL
+# Each cell is drawn in a folder of its own under build/layout, cleared of
+# the last run's views.
+proc new_cell {cell} {
+    drc off
+    set build [file join [pwd] build layout $cell]
+    file mkdir $build
+    cd $build
+    foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
+    cellname create $cell
+    load $cell
+}
+
+# DROP SPACING
+# A drop runs on Metal3 from its pin to its net's track, so drops of
+# different nets must keep 0.8 um apart wherever their runs overlap. A
+# crowded pair stops the script, which leaves no GDS.
+proc check_drops {} {
+    global drops track
+    set crowded {}
+    foreach a $drops {
+        lassign $a net_a x_a y_a
+        foreach b $drops {
+            lassign $b net_b x_b y_b
+            if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.8} { continue }
+            set high [expr {min(max($y_a, $track($net_a)), max($y_b, $track($net_b))) + 0.6}]
+            set low [expr {max(min($y_a, $track($net_a)), min($y_b, $track($net_b)))}]
+            if {$low < $high} { lappend crowded "$net_a/$net_b at $x_a" }
+        }
+    }
+    if {[llength $crowded]} {
+        puts stderr "drops of different nets too close: [lsort -unique $crowded]"
+        quit -noprompt
+    }
+}

@@ -36,13 +36,7 @@ proc count {group} { return [lindex $::size($group) 3] }
 set strip_max 140
 
 source layout/procs.tcl
-drc off
-set build [file join [pwd] build layout schwa_core]
-file mkdir $build
-cd $build
-foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
-cellname create schwa_core
-load schwa_core
+new_cell schwa_core
 
 # DROPS AND TRACKS
 # Every net has one Metal4 track below the cells. A pin reaches it by a Metal3
@@ -534,23 +528,7 @@ foreach net $nets {
 }
 foreach net $upper { set track($net) $level($net) }
 
-# A drop runs on Metal3 from its pin to its net's track or level, so drops of
-# different nets must keep 0.8 um apart wherever their runs overlap.
-set crowded {}
-foreach a $drops {
-    lassign $a net_a x_a y_a
-    foreach b $drops {
-        lassign $b net_b x_b y_b
-        if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.8} { continue }
-        set high [expr {min(max($y_a, $track($net_a)), max($y_b, $track($net_b))) + 0.6}]
-        set low [expr {max(min($y_a, $track($net_a)), min($y_b, $track($net_b)))}]
-        if {$low < $high} { lappend crowded "$net_a/$net_b at $x_a" }
-    }
-}
-if {[llength $crowded]} {
-    puts stderr "drops of different nets too close: [lsort -unique $crowded]"
-    quit -noprompt
-}
+check_drops
 
 foreach net [concat $nets $upper] {
     set xs [lmap one $drops {expr {[lindex $one 0] eq $net ? [lindex $one 1] : [continue]}}]

@@ -26,13 +26,7 @@ set pitch 2.7    ;# leaves 0.5 um between neighbours' SalBlock (Sal.b)
 set step 0.8     ;# track and joint level pitch
 
 source layout/procs.tcl
-drc off
-set build [file join [pwd] build layout schwa_ladder]
-file mkdir $build
-cd $build
-foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
-cellname create schwa_ladder
-load schwa_ladder
+new_cell schwa_ladder
 
 # ORDER
 # Strip positions run left to right. Every segment takes one strip from each
@@ -251,22 +245,7 @@ head_drop $exit(15) out_sense 0.5
 head_drop $entry(0) vcm
 
 # DRAWING THE TRACKS
-# Drops of different nets must keep 0.8 um apart wherever their runs overlap.
-set crowded {}
-foreach a $drops {
-    lassign $a net_a x_a y_a
-    foreach b $drops {
-        lassign $b net_b x_b y_b
-        if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.8} { continue }
-        set high [expr {min(max($y_a, $track($net_a)), max($y_b, $track($net_b))) + 0.6}]
-        set low [expr {max(min($y_a, $track($net_a)), min($y_b, $track($net_b)))}]
-        if {$low < $high} { lappend crowded "$net_a/$net_b at $x_a" }
-    }
-}
-if {[llength $crowded]} {
-    puts stderr "drops of different nets too close: [lsort -unique $crowded]"
-    quit -noprompt
-}
+check_drops
 
 foreach net $nets {
     set xs [lmap one $drops {expr {[lindex $one 0] eq $net ? [lindex $one 1] : [continue]}}]
