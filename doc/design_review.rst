@@ -341,3 +341,89 @@ operating points named below.
        the datasheet.
      - own stretch row acquisition (at most 25 us, gains 1 and 16, every
        corner)
+
+Review of the whole specification built
+---------------------------------------
+
+The circuit that first met every locked row was run again with copies of
+its testbenches that change one condition (mismatch seed, signal level,
+ADC switch state, corner). None of these cases broke a locked row, because
+those rows judge gain on the nominal die and stability at one signal level
+with the ADC switch closed. Each case is now an own row of the whole-circuit
+configuration. The figures below are from the CI run on a clean clone of
+commit 350619d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - F1
+     - Gain error at gain 16 over the calibration testbench's 20 seeds ran
+       from -1.76% to +0.96% at tt, 7 of 40 seeds beyond 1% at tt and
+       slow_cold. Each ladder segment was one 0.5/148 rhigh strip (about
+       0.6% sigma), and gain 16 is one segment against fifteen, so the
+       tap-16 ratio sigma was 0.51%.
+     - blocks gain accuracy on about one die in six
+     - Each segment is four 1.8/137 unit strips (246 um2 a strip), drawn
+       interleaved so that every segment's centroid is the array's, with an
+       end dummy at each side. The tap-16 ratio sigma is 0.16% over 300
+       draws of the schematic and 0.14% over the 20 seeds extracted. The 1.8 pF of substrate capacitance this adds
+       needed a larger lead capacitor (F2, A2).
+     - own rows tap_ratio_mismatch and gain_error_mismatch (20 seeds, tt and
+       slow_cold, extracted ladder): tap ratio errors from
+       -0.30% to +0.25%, gain error from -0.42% to +0.11%
+   * - F2
+     - Gain 1 with sin at 0.55 V, inside the stated slow_cold range, had
+       54.2 deg of phase margin at slow_cold and 42.6 deg at ss, 1.08 V,
+       -40 C with fast passives. The 0.5/0.13 switches reach about
+       500 kOhm near mid-supply when cold.
+     - blocks stability inside the stated range
+     - The sin switch is 4/0.13 a side and every tap 2/0.13 a side. The sin
+       switch, not the tap, set most of the loss, through the pair's
+       gate-drain capacitance on inp.
+     - own rows phase_margin_range (gain 1, sin at 0.15 V, 0.4 V and 0.6 V)
+       and phase_margin_range_gain2 (out at 0.15 V and 0.8 V), every
+       corner: 56.3 deg and 72.1 deg at worst (fast_hot)
+   * - F3
+     - With the ADC's sampling switch open, the gain margin at gain 1 was
+       3.2 dB at ff, 1.32 V, -40 C and 4.3 dB at slow_cold. Rz (640 squares
+       of rppd) put the zero below crossover, so the loop gain flattened
+       near gm1 Rz.
+     - risks oscillation with the ADC idle
+     - Rz is 320 squares and Cc 0.52 pF, so the loop gain falls through
+       crossover. The gain margin at slow_cold and the phase margin at
+       fast_hot now trade against each other through Rz, and both sit a few
+       units above their limits.
+     - own rows gain_margin (gains 1, 2 and 16, switch closed and open) and
+       phase_margin_adc_open, every corner: 10.7 dB (slow_cold, switch open)
+       and 74.2 deg at worst
+   * - F4
+     - At fast_hot_slow_passives the bias block's input cascodes sat at
+       21 mV of drain voltage and its legs ran 2.4% high. An rhigh drop set
+       the cascode gates, and it moves against the MOS corner.
+     - degrades
+     - A strong-inversion diode sets the cascode gates and a level-shift
+       diode feeds the input, and the PMOS reference is a plain diode copy
+       of the unit source. The core's own unit sources stay near their
+       saturation limit, which the tail's common-mode room sets, and the
+       testbench prints them apart.
+     - own row bias_cascode_margin (at least 4 kT/q, every corner):
+       4.18 kT/q at fast_hot
+   * - A2
+     - The rebuilt ladder's substrate capacitance left the lead capacitor
+       out of balance with the ladder, and acquisition at gain 16 took
+       about 30 us at slow_cold against 22.2 us before. After the loop has
+       settled, out recovers in a slow mode set by the tap resistance and
+       the lead capacitor, and a smaller ladder mode overshoots the band.
+     - degrades (stretch row)
+     - The lead capacitor was swept on the schematic and again on the
+       extracted ladder, and kept at the size with the shortest
+       acquisition. The slow mode rests on the ladder's resistance and
+       substrate capacitance, which the matching fixes.
+     - own stretch row acquisition at gain 16: 28.2 us at slow_cold, on the
+       pending list

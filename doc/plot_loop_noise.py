@@ -35,7 +35,7 @@ def plot_loop(spec, corner, target):
     phase.axhline(-180 + 55, color="0.5", lw=0.6, ls="--")
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    fig.suptitle(f"Loop gain at {corner}, broken at the pair's inverting gate, extracted core", fontsize=9)
+    fig.suptitle(f"Loop gain at {corner}, broken at the pair's inverting gate, extracted core and ladder", fontsize=9)
     fig.tight_layout()
     fig.savefig(target, dpi=80)
 

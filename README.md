@@ -2,7 +2,7 @@
 
 Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws under 6 uW. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
 
-A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.2 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
+A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.48 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
 
 ```
            sin --[TG]--+                                 vdd    ibias (1 uA in)
@@ -15,7 +15,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
     |            +------------+  |
     |  Kelvin taps     ^ bias    |   rhigh ladder: out - n8 - n4 - n2 - n1 - vcm (foot)
     +--[TG t1..t16]----+---------+
-    +--[Clead 0.2 pF]--+---------+   lead capacitor out to inn
+    +--[Clead 0.48pF]--+---------+   lead capacitor out to inn
     +--[TG cal]-- vcm  |         +--> comparator (StrongARM + SR latch): out against vcm --> dec
                  +-----+------+
                  | bias       |  wide-swing cascode mirror, power-down on en
@@ -25,49 +25,57 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25, 15.0 minutes on 8 cores, 111 minutes of CPU), which runs `signoff run` on both configurations. CI on a clean clone of commit 2a5c190 (`bash .ci/run` with an empty HOME, 15.1 minutes) ended green with both configurations SIGNOFF PASS, and its values.csv equals that run's line for line, because every seed is fixed. The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) is simulated from its extracted netlist with wiring capacitance, and the bias, ladder and comparator from their schematics, which is why signoff labels the rows "on the schematic". Both configurations ended SIGNOFF PASS: the core's (DRC, LVS, extraction, core_gbw and the pair fault) and the main one (every binding row at the five corners, the model and logic rows, and three planted faults). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from the CI run on a clean clone of commit 350619d (`bash .ci/run` with an empty HOME, 26.8 minutes on 8 cores), which ended green with all three configurations SIGNOFF PASS: the core's and the ladder's (DRC, LVS, extraction, their own rows and a layout fault each) and the main one (every binding row at the five corners, the model and logic rows, the own rows, and three planted faults). The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) and the drawn ladder are simulated from their extracted netlists with wiring capacitance, and the bias and comparator from their schematics, which is why signoff labels the main configuration's rows "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
-| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.021 ms (tt 2.013 ms) | slow_hot | calibration |
-| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.71 uW | tt | calibration |
-| Loop gain at gain 1, ladder loading | at least 70 dB | 75.3 dB | fast_hot | loop |
-| Phase margin, gain 1 | at least 55 deg | 62.2 deg | fast_hot | loop |
-| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 69.5 deg (gain 2) | fast_hot | loop |
-| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.21 MHz | slow_hot | loop |
-| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.21 MHz | slow_hot | core_loop |
-| Offset after calibration, nominal die | within 1 mV | 0.114 mV | fast_hot | calibration |
-| Offset after calibration, 20 seeds | within 1 mV | 0.228 mV | slow_cold, seed 3 | calibration |
-| Pre-trim offset, sigma of 20 seeds | reported | 0.46 mV | tt | calibration |
+| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.034 ms (tt 2.020 ms) | slow_cold | calibration |
+| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.69 uW | tt | calibration |
+| Loop gain at gain 1, ladder loading | at least 70 dB | 74.8 dB | fast_hot | loop |
+| Phase margin, gain 1 | at least 55 deg | 56.4 deg | fast_hot | loop |
+| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 74.3 deg (gain 2) | fast_hot | loop |
+| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.057 MHz | slow_hot | loop |
+| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.081 MHz | slow_hot | core_loop |
+| Offset after calibration, nominal die | within 1 mV | 0.138 mV | fast_hot | calibration |
+| Offset after calibration, 20 seeds | within 1 mV | 0.254 mV | slow_cold, seed 7 | calibration |
+| Pre-trim offset, sigma of 20 seeds | reported | 0.36 mV | tt | calibration |
 | Gain error at gain 16 | within 1% | -0.32% | fast_hot | gain |
-| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 167.6 nV/rtHz (missed) | slow_hot | noise |
-| Ladder resistance | at least 4 MOhm | 5.03 MOhm | fast_hot | ladder |
-| Trim span each side of mid code | at least 12 mV | 12.99 mV | slow_cold | trim |
+| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 164.3 nV/rtHz (missed) | slow_hot | noise |
+| Ladder resistance, extracted (main and ladder configurations) | at least 4 MOhm | 4.55 MOhm | fast_hot | ladder |
+| Trim span each side of mid code | at least 12 mV | 12.93 mV | slow_cold | trim |
 | Trim step | 0.3 mV to 0.5 mV | 0.476 mV (tt 0.436) | fast_hot_slow_passives | trim |
-| Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +7.4% | fast_hot | model |
-| gm2/gm1 at the operating point | at least 10 | 11.48 | slow_cold | model |
+| Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +7.7% | fast_hot_slow_passives | model |
+| gm2/gm1 at the operating point | at least 10 | 11.51 | slow_cold | model |
 | RTL testbench failures | 0 | 0 | | rtl |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | rtl |
 | Router, antenna and DRC violations of the logic's flow | 0 | 0 | | flow |
 | Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold) | | flow |
-| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.401 mV to 0.449 mV | tt, slow_cold | trim |
-| Trim span, 20 seeds (own row) | at least 12 mV | 12.61 mV | slow_cold, seed 2 | trim |
+| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.396 mV to 0.443 mV | tt, slow_cold | trim |
+| Trim span, 20 seeds (own row) | at least 12 mV | 12.45 mV | slow_cold, seed 12 | trim |
+| Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.42% | tt, seed 16 | calibration |
+| Larger of the gain-16 and gain-2 tap ratio errors, 20 seeds, extracted ladder (own row) | within 0.6% | -0.30% | slow_cold, seed 4 | ladder |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V (own row) | at least 55 deg | 56.3 deg | fast_hot, 0.6 V | loop |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V (own row) | at least 55 deg | 72.1 deg | fast_hot, 0.15 V | loop |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open (own row) | at least 10 dB | 10.7 dB | slow_cold, gain 1, open | loop |
+| Phase margin, gains 1, 2 and 16, ADC switch open (own row) | at least 55 deg | 74.2 deg | fast_hot, gain 1 | loop |
+| Bias block's smallest margin above saturation (own row) | at least 4 kT/q | 4.18 kT/q | fast_hot | bias |
 | Gains not delivered at their code (own row) | 0 | 0 | every corner | calibration |
-| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | 0.216 mV | fast_hot, +10 mV | calibration_range |
-| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | 0.114 mV | fast_hot | startup |
-| Overload recovery at gain 16 (own stretch row) | at most 100 us | 29.7 us | fast_hot_slow_passives | overload |
-| Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 22.2 us (gain 16) | slow_cold | sampling |
+| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | 0.227 mV | fast_hot, +10 mV | calibration_range |
+| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | 0.138 mV | fast_hot | startup |
+| Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.6 us | slow_cold | overload |
+| Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 28.2 us (missed, gain 16) | slow_cold | sampling |
 | Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.143 V | tt, gain 16 | signal_range |
-| vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.463 V (missed, gain 1) | slow_cold | signal_range |
+| vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.462 V (missed, gain 1) | slow_cold | signal_range |
 
-Two stretch rows are missed. Both are written down here and on signoff/pending rather than eased:
+Three stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 167.6 nV/rtHz at slow_hot, 164.7 at fast_hot_slow_passives and 155.9 at fast_hot (142.4 at tt). The model puts the pair's thermal noise (109 nV/rtHz at slow_hot) and the ladder's tap resistance (99 nV/rtHz) first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
-- At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.40 V at tt and 0.46 V at slow_cold.
+- Input noise at gain 16 is 164.3 nV/rtHz at slow_hot, 162.9 at fast_hot_slow_passives and 155.4 at fast_hot (140.1 at tt). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
+- At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.39 V at tt and 0.46 V at slow_cold.
+- Acquisition at gain 16 takes 28.2 us at slow_cold and 25.004 us at fast_hot_slow_passives, both over the 25 us goal, and 24.9 us at slow_hot. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes on the schematic and on the extracted ladder, and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"). It was 22.2 us before the ladder was rebuilt.
 
-The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.7% to 7.4% above the transistors, and its noise within 2 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
+The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.9% to 7.7% above the transistors, and its noise within 3 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
 
-One calibration run at tt took 91 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
+One calibration run at tt took 169 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
 
@@ -77,14 +85,14 @@ The signal range is the output span over which the incremental gain stays within
 
 | Gain | tt | slow_cold |
 |---|---|---|
-| 1 | 0.138 V to 0.805 V | 0.112 V to 0.617 V |
-| 2 | 0.079 V to 1.149 V | 0.056 V to 0.835 V |
-| 4 | 0.097 V to 1.101 V | 0.069 V to 1.023 V |
-| 16 | 0.143 V to 1.051 V | 0.105 V to 0.966 V |
+| 1 | 0.138 V to 0.806 V | 0.111 V to 0.618 V |
+| 2 | 0.078 V to 1.147 V | 0.056 V to 0.837 V |
+| 4 | 0.097 V to 1.100 V | 0.068 V to 1.023 V |
+| 16 | 0.143 V to 1.051 V | 0.105 V to 0.967 V |
 
 At gains 2 to 16 the output stage sets the range, which runs from under 0.15 V to above vdd - 0.3 V at both corners. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold.
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same CI run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 30 us of the step and stays in it for the remaining 3 ms of the run.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 30.5 us at tt and at most 41.6 us at every corner (overload testbench, trim held at mid code, same CI run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
 
 ### Mismatch draws outside CI
 
@@ -96,11 +104,11 @@ The core is drawn by layout/schwa_core.tcl in Magic with the kit's device genera
 
 ![schwa_core layout](doc/schwa_core_layout.png)
 
-The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,988 um2). Its 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, and a dummy strip at each end has both heads on the guard ring. The joints that cross the array are nested in bands above and below the strips. Each tap (n1, n2, n4, n8 and out) leaves its strip's head on a wire of its own, apart from the bar that carries the ladder current. The switches, their inverters and the lead capacitor sit under the array. Both scripts take their drawing procedures from layout/procs.tcl, and `make rules` runs the LU.b and wide-metal spacing scripts on both GDS files.
+The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,894 um2 in the CI run). Its 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, and a dummy strip at each end has both heads on the guard ring. The joints that cross the array are nested in bands above and below the strips. Each tap (n1, n2, n4, n8 and out) leaves its strip's head on a wire of its own, apart from the bar that carries the ladder current. The switches, their inverters and the lead capacitor sit under the array. Both scripts take their drawing procedures from layout/procs.tcl, and `make rules` runs the LU.b and wide-metal spacing scripts on both GDS files.
 
 ![schwa_ladder layout](doc/schwa_ladder_layout.png)
 
-Magic extracts the body of every rhigh strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. These nodes slow transient runs without moving their figures. At tt, one calibration run took 135 s of analysis with the extracted ladder against 92 s with its schematic (`signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1`, and the same with a copy of the configuration that lacks the ladder's `layout` key). The sampling testbench at gain 16 (`signoff sim signoff/schwa.toml sampling --corner tt --at gain=16`) took 77 s against 36 s of wall time. Its deck rerun in ngspice with the 128 capacitors between body nodes and other nets deleted took 35 s, and the acquisition time moved from 20.522 us to 20.516 us.
+Magic extracts the body of every rhigh strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. These nodes slow transient runs without moving their figures. At tt, one calibration run took 135 s of analysis with the extracted ladder against 92 s with its schematic on commit 8f56f49 (`signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1`, and the same with a copy of the configuration that lacks the ladder's `layout` key). The sampling testbench at gain 16 (`signoff sim signoff/schwa.toml sampling --corner tt --at gain=16`) took 77 s against 36 s of wall time. Its deck rerun in ngspice with the 128 capacitors between body nodes and other nets deleted took 35 s, and the acquisition time moved from 20.522 us to 20.516 us.
 
 ## Set-up
 
@@ -170,4 +178,4 @@ Supply current by branch at tt, from the operating point that the gain testbench
 | Half-step unit (to vdd while follow is low) | 1.16 nA |
 | Total from vdd, from the calibration testbench | 4.76 uA, 5.71 uW |
 
-The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).
+Since that run the bias has gained a 0.05 uA leg (MP3 into MB) that sets its NMOS cascode gates, and the calibration testbench of the CI run above reads 5.67 uW to 5.69 uW over the five gains at tt. The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).

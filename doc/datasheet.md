@@ -2,7 +2,7 @@
 
 Schwa is a programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws 5.7 uW at the typical corner. Each time the part is enabled, an on-chip successive-approximation search trims the op-amp's input offset with a 6-bit current DAC in 2.0 ms, leaving an offset within 0.25 mV at every corner and over mismatch.
 
-The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhigh feedback ladder whose Kelvin taps set the gain. A 0.2 pF lead capacitor keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed fraction of vcm and holds over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer (schwa_cal) is synthesisable SystemVerilog.
+The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhigh feedback ladder whose Kelvin taps set the gain. A 0.48 pF lead capacitor keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed fraction of vcm and holds over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer (schwa_cal) is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhig
     |            +------------+  |
     |  Kelvin taps     ^ bias    |   rhigh ladder: out - n8 - n4 - n2 - n1 - vcm (foot)
     +--[TG t1..t16]----+---------+
-    +--[Clead 0.2 pF]--+---------+   lead capacitor out to inn
+    +--[Clead 0.48pF]--+---------+   lead capacitor out to inn
     +--[TG cal]-- vcm  |         +--> comparator (StrongARM + SR latch): out against vcm --> dec
                  +-----+------+
                  | bias       |  wide-swing cascode mirror, power-down on en
@@ -25,7 +25,7 @@ The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhig
    logic (schwa_cal): en, clk, gain[2:0], dec --> trim[5:0], tap[4:0], follow, cal, strobe, done
 ```
 
-The op-amp and the trim DAC form the drawn core (schwa_core). The bias, ladder and comparator are schematics, and the logic is delivered as RTL with a routed implementation on the kit's standard cells.
+The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback ladder with its switches and lead capacitor is drawn as schwa_ladder. The bias and the comparator are schematics, and the logic is delivered as RTL with a routed implementation on the kit's standard cells.
 
 ## Pins
 
@@ -56,32 +56,52 @@ The op-amp and the trim DAC form the drawn core (schwa_core). The bias, ladder a
 
 ## Characteristics
 
-Every figure below is from the whole signoff run of `make test` on commit bca24fd (2026-12-25), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) extracted with its wiring capacitance and the bias, ladder and comparator simulated from their schematics. Min and max are over the corners, and Typ is the tt value. The table was typed out by doc/characteristics.py from that run's values.csv. CI on a clean clone of commit 2a5c190 gave the same values.csv line for line.
+Every figure below is from the CI run on a clean clone of commit 350619d (`bash .ci/run` with an empty HOME, 26.8 minutes on 8 cores), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) and the drawn ladder extracted with their wiring capacitance, and the bias and comparator simulated from their schematics. Min and max are over the corners and, where a row has them, its signal levels, gains and ADC switch states. Typ is the tt value. The tables were typed out by doc/characteristics.py from that run's values.csv.
 
 | Characteristic | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Supply power, every gain | 5.697 | 5.697 to 5.714 | 5.714 | uW |
-| Calibration done and out within 0.1% at gain 16, from en | 2.01 | 2.013 | 2.021 | ms |
-| Open-loop DC gain, ladder loading | 75.29 | 82.92 | 91.09 | dB |
-| Gain-bandwidth product, abs(T) f at 100 kHz | 1.207 | 1.578 | 1.772 | MHz |
-| Phase margin, gain 1 | 62.24 | 67.58 | 71.33 | deg |
-| Phase margin, gain 2 | 69.54 | 79.11 | 88.42 | deg |
-| Phase margin, gain 16 | 106.1 | 123.3 | 129.6 | deg |
-| Gain error, gain 16 | -0.3162 | -0.1619 | -0.07782 | % |
-| Input offset after calibration, nominal die | -0.08725 | 0.08534 | 0.1144 | mV |
-| Input noise at 10 kHz, gain 16 (.noise estimate) | 129.7 | 142.4 | 167.6 | nV/rtHz |
-| Feedback ladder resistance | 5.029 | 7.673 | 11.16 | MOhm |
-| Trim step, referred to the input | 0.4126 | 0.4364 | 0.4765 | mV |
-| Trim span each side of mid code | 12.99 | 13.73 | 14.99 | mV |
-| Offset after calibration, 10 mV injected | -0.1639 | 0.07866 to 0.08074 | 0.2158 | mV |
-| Offset after calibration from a supply ramp | -0.08725 | 0.07953 | 0.1144 | mV |
-| Overload recovery to 0.1%, gain 16 | 20.02 | 22.03 | 29.7 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.631 | 1.996 | 2.48 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 16 | 13.38 | 16.54 | 22.15 | us |
+| Supply power, every gain | 5.671 | 5.671 to 5.687 | 5.687 | uW |
+| Calibration done and out within 0.1% at gain 16, from en | 2.011 | 2.02 | 2.034 | ms |
+| Open-loop DC gain, ladder loading | 74.77 | 82.54 | 90.74 | dB |
+| Gain-bandwidth product, abs(T) f at 100 kHz | 1.057 | 1.384 | 1.545 | MHz |
+| Phase margin, gain 1 | 56.41 | 61.44 | 66.89 | deg |
+| Phase margin, gain 2 | 74.26 | 93.58 | 94.91 | deg |
+| Phase margin, gain 16 | 98.37 | 127.7 | 133.2 | deg |
+| Gain error, gain 16 | -0.3246 | -0.164 | -0.08308 | % |
+| Input offset after calibration, nominal die | -0.07458 | 0.09844 | 0.1382 | mV |
+| Input noise at 10 kHz, gain 16 (.noise estimate) | 125.3 | 140.1 | 164.3 | nV/rtHz |
+| Feedback ladder resistance | 4.549 | 6.939 | 10.09 | MOhm |
+| Trim step, referred to the input | 0.4106 | 0.4355 | 0.4763 | mV |
+| Trim span each side of mid code | 12.93 | 13.7 | 14.98 | mV |
+| Offset after calibration, 10 mV injected | -0.2272 | 0.07634 to 0.1215 | 0.1511 | mV |
+| Offset after calibration from a supply ramp | -0.07458 | 0.09844 | 0.1382 | mV |
+| Overload recovery to 0.1%, gain 16 | 24.35 | 30.48 | 41.59 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.824 | 1.998 | 2.397 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 16 | 15.05 | 20.33 | 28.19 | us |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 56.28 | 61.34 to 63.28 | 67.19 | deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 72.06 | 92.63 to 93.62 | 97.06 | deg |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open | 10.73 | 14.59 to 25.52 | 29.43 | dB |
+| Phase margin, gains 1, 2 and 16, ADC switch open | 74.19 | 80.35 to 133.4 | 135.5 | deg |
+| Bias cascode margin above saturation | 4.18 | 5.063 | 6.126 | kT/q |
 
-Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The offset after calibration over 20 mismatch seeds at tt and at slow_cold lies between -0.191 mV and 0.228 mV, and the pre-trim offset sigma of those seeds is 0.459 mV at tt and 0.376 mV at slow_cold. Over the same seeds the trim step lies between 0.401 mV and 0.449 mV, and the span each side of mid code is at least 12.61 mV. The search settled on codes 31 to 35.
+Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The pre-trim offset sigma of the 20 mismatch seeds is 0.359 mV at tt and 0.319 mV at slow_cold. The rows over those seeds, each simulated at tt and slow_cold:
 
-Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (167.6), fast_hot_slow_passives (164.7) and fast_hot (155.9). The pair's thermal noise and the ladder's tap resistance are the largest terms (109 nV/rtHz and 99 nV/rtHz at slow_hot, from the model), and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves.
+| Characteristic | Corner | Min | Max | Seeds | Unit |
+|---|---|---|---|---|---|
+| Input offset after calibration | tt | -0.1542 | 0.218 | 20 | mV |
+| Input offset after calibration | slow_cold | -0.1684 | 0.2543 | 20 | mV |
+| Gain error at gain 16, offset taken out | tt | -0.4184 | -0.009796 | 20 | % |
+| Gain error at gain 16, offset taken out | slow_cold | -0.3037 | 0.1073 | 20 | % |
+| Larger of the gain-16 and gain-2 tap ratio errors | tt | -0.2934 | 0.253 | 20 | % |
+| Larger of the gain-16 and gain-2 tap ratio errors | slow_cold | -0.2957 | 0.2508 | 20 | % |
+| Trim step | tt | 0.4229 | 0.4431 | 20 | mV |
+| Trim step | slow_cold | 0.3956 | 0.4191 | 20 | mV |
+| Trim span each side of mid code | tt | 13.3 | 13.94 | 20 | mV |
+| Trim span each side of mid code | slow_cold | 12.45 | 13.19 | 20 | mV |
+
+The gain error over mismatch is read from the calibration testbench, as out at gain 16 with sin at vcm + 20 mV less 16 times the offset, over 320 mV. The tap ratio errors come from the ladder testbench on the extracted ladder, where the gain-16 tap's sigma is 0.14% over the 20 seeds at each corner.
+
+Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (164.3), fast_hot_slow_passives (162.9) and fast_hot (155.4). The pair's thermal noise and the ladder's tap resistance are the largest terms (109 nV/rtHz and 99 nV/rtHz at slow_hot, from the model), and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves.
 
 ## Model against transistors
 
@@ -89,13 +109,13 @@ A Python model (model/schwa_model.py) reads gm, gds, gmb, the drain current and 
 
 | Corner | GBW model / transistors (MHz) | Error (%) | gm2/gm1 | A0 model / transistors (dB) | PM model / transistors (deg) | Gain error, gain 16 (%) | Noise (nV/rtHz) | Trim step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.672 / 1.578 | 6.0 | 11.65 | 84.5 / 82.9 | 64.7 / 67.6 | -0.095 | 141.7 | 0.436 |
-| slow_cold | 1.874 / 1.772 | 5.7 | 11.48 | 93.4 / 91.1 | 64.3 / 66.3 | -0.034 | 127.6 | 0.410 |
-| slow_hot | 1.285 / 1.207 | 6.5 | 11.72 | 81.3 / 79.9 | 64.8 / 70.4 | -0.137 | 166.0 | 0.454 |
-| fast_hot | 1.597 / 1.488 | 7.4 | 11.51 | 76.6 / 75.3 | 64.4 / 62.2 | -0.235 | 155.5 | 0.476 |
-| fast_hot_slow_passives | 1.308 / 1.219 | 7.3 | 11.51 | 80.2 / 78.5 | 64.4 / 71.3 | -0.156 | 165.1 | 0.477 |
+| tt | 1.469 / 1.384 | 6.2 | 11.66 | 84.2 / 82.5 | 66.7 / 61.4 | -0.099 | 140.0 | 0.436 |
+| slow_cold | 1.636 / 1.545 | 5.9 | 11.51 | 93.0 / 90.7 | 66.4 / 66.9 | -0.036 | 125.1 | 0.408 |
+| slow_hot | 1.129 / 1.057 | 6.8 | 11.76 | 81.1 / 79.6 | 66.9 / 64.0 | -0.141 | 164.7 | 0.453 |
+| fast_hot | 1.392 / 1.293 | 7.7 | 11.53 | 76.3 / 74.8 | 66.4 / 56.4 | -0.243 | 155.9 | 0.476 |
+| fast_hot_slow_passives | 1.140 / 1.058 | 7.7 | 11.53 | 80.1 / 78.1 | 66.4 / 63.7 | -0.158 | 165.9 | 0.476 |
 
-The model's GBW is 6% to 7% above the transistors at every corner, within the 20% that the specification allows, and gm2/gm1 is 11.5 to 11.7. The model's phase margin leaves out the nulling resistor, the mirror's doublet and the lead capacitor, so it differs from the loop by up to 7 degrees. Its gain error leaves out the vcm source's 200 Ohm, which accounts for about -0.05% of the transistors' figure. Its noise lies within 2 nV/rtHz of the .noise figure at every corner.
+The model's GBW is 6% to 8% above the transistors at every corner, within the 20% that the specification allows, and gm2/gm1 is 11.5 to 11.8. The model's phase margin leaves out the nulling resistor, the mirror's doublet and the lead capacitor, so it differs from the loop by up to 10 degrees (fast_hot). Its gain error leaves out the vcm source's 200 Ohm, which accounts for about -0.05% of the transistors' figure. Its noise lies within 3 nV/rtHz of the .noise figure at every corner.
 
 ## Signal range
 
@@ -103,12 +123,12 @@ The signal range is the output span over which the incremental gain stays within
 
 | Gain | tt | slow_cold | Input range at slow_cold |
 |---|---|---|---|
-| 1 | 0.138 V to 0.805 V | 0.112 V to 0.617 V | 0.112 V to 0.617 V |
-| 2 | 0.079 V to 1.149 V | 0.056 V to 0.835 V | 0.228 V to 0.618 V |
-| 4 | 0.097 V to 1.101 V | 0.069 V to 1.023 V | 0.317 V to 0.556 V |
-| 16 | 0.143 V to 1.051 V | 0.105 V to 0.966 V | 0.381 V to 0.435 V |
+| 1 | 0.138 V to 0.806 V | 0.111 V to 0.618 V | 0.111 V to 0.618 V |
+| 2 | 0.078 V to 1.147 V | 0.056 V to 0.837 V | 0.228 V to 0.619 V |
+| 4 | 0.097 V to 1.100 V | 0.068 V to 1.023 V | 0.317 V to 0.556 V |
+| 16 | 0.143 V to 1.051 V | 0.105 V to 0.967 V | 0.382 V to 0.435 V |
 
-At gains 2 to 16 the output stage sets the range. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.395 V at tt, 0.463 V at slow_cold).
+At gains 2 to 16 the output stage sets the range. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.394 V at tt, 0.462 V at slow_cold).
 
 ## Calibration
 
@@ -126,6 +146,19 @@ The loop gain is broken at the pair's inverting gate (Middlebrook's double injec
 
 ![input noise spectrum at every corner](noise_spectrum.png)
 
+## Stability over the signal range and with the ADC idle
+
+The loop testbench takes the output's operating point and the ADC switch state as parameters. With the switch open, as between samples, out carries only the switch's own capacitance and the hold plate is discharged. Figures from the same run, every corner:
+
+| Case | Worst | Where | Limit |
+|---|---|---|---|
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 56.3 deg | fast_hot, 0.6 V | at least 55 deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 72.1 deg | fast_hot, 0.15 V | at least 55 deg |
+| Gain margin, gains 1, 2 and 16, switch closed and open | 10.7 dB | slow_cold, gain 1, open | at least 10 dB |
+| Phase margin, gains 1, 2 and 16, switch open | 74.2 deg | fast_hot, gain 1 | at least 55 deg |
+
+Above the nulling zero the loop gain flattens near gm1 Rz, which sets the gain margin at slow_cold with the switch open, while the output pole sets the phase margin at fast_hot with the switch closed. Rz (320 squares of rppd) and Cc (0.52 pF) are placed between the two, and both margins sit close to their limits. At gain 16 the loop gain dips to about 0 dB near 100 kHz, where the ladder's substrate capacitance hands the feedback to the lead capacitor, and at the hot corners it crosses 0 dB three times. Every falling crossing keeps at least 132 degrees there.
+
 ## Offset before and after trim
 
 The offset record runs the model 1000 times a corner (`make offset-record`, outside CI). Each draw takes the nominal die's own pre-trim offset from the calibration testbench, adds a random offset with the sigma that the kit's threshold mismatch gives for the pair and the degenerated mirror at their areas, and gives each binary group of the trim DAC its own current error. The search then runs on the trim step and half step that the trim testbench measured at that corner. The red ticks are the 20 transistor seeds of the same run. The offset record's own tables hold every figure.
@@ -134,17 +167,17 @@ The offset record runs the model 1000 times a corner (`make offset-record`, outs
 
 | Figure | tt, model | tt, 20 seeds | slow_cold, model | slow_cold, 20 seeds |
 |---|---|---|---|---|
-| Pre-trim mean | 0.733 mV | 0.776 mV | 0.260 mV | 0.280 mV |
-| Pre-trim sigma | 0.574 mV | 0.459 mV | 0.450 mV | 0.376 mV |
-| Post-trim sigma | 0.126 mV | 0.126 mV | 0.123 mV | 0.149 mV |
-| Post-trim largest magnitude | 0.279 mV | 0.216 mV | 0.289 mV | 0.228 mV |
+| Pre-trim mean | 0.751 mV | 0.755 mV | 0.281 mV | 0.242 mV |
+| Pre-trim sigma | 0.571 mV | 0.359 mV | 0.443 mV | 0.319 mV |
+| Post-trim sigma | 0.127 mV | 0.097 mV | 0.122 mV | 0.135 mV |
+| Post-trim largest magnitude | 0.290 mV | 0.218 mV | 0.307 mV | 0.254 mV |
 | Outside 1 mV | 0 of 1000 | 0 of 20 | 0 of 1000 | 0 of 20 |
 
-The model's pre-trim sigma is 20% to 25% above the 20 seeds. After trim the two agree, because the residual is set by the step and the rounding and not by the pre-trim spread.
+The model's pre-trim sigma is 39% to 59% above the 20 seeds of this run. The same 20 seeds read 0.46 mV at tt before the ladder was drawn, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.03 mV, because the residual is set by the step and the rounding and not by the pre-trim spread.
 
 ## Overload recovery
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 22.0 us at tt and at most 29.7 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 30 us of the step and stays in it for the remaining 3 ms of the run.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 30.5 us at tt and at most 41.6 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
 
 ## Acquisition
 
@@ -152,13 +185,13 @@ The sampling testbench discharges the ADC's 2 pF hold capacitor between samples 
 
 | Corner | Gain 1 | Gain 16 |
 |---|---|---|
-| tt | 2.00 us | 16.5 us |
-| slow_cold | 2.48 us | 22.2 us |
-| slow_hot | 2.38 us | 21.6 us |
-| fast_hot | 1.63 us | 13.4 us |
-| fast_hot_slow_passives | 1.93 us | 21.1 us |
+| tt | 2.00 us | 20.3 us |
+| slow_cold | 2.27 us | 28.2 us |
+| slow_hot | 2.40 us | 24.9 us |
+| fast_hot | 1.82 us | 15.1 us |
+| fast_hot_slow_passives | 2.03 us | 25.0 us |
 
-At gain 1 the time is mostly slewing, because charge sharing pulls out to about 0.06 V and the second stage's 3 uA source then charges the hold capacitor at about 1.25 V/us. At gain 16 slewing ends about 28 mV short of the final value, and the rest settles as one closed-loop pole of 2.6 us (3.3 us at slow_cold) that the lead capacitor sets. At every corner the hold capacitor is acquired within 22.2 us at gain 16 and 2.5 us at gain 1, so a switch closed for 25 us, half a period at 20 kSa/s, serves every gain.
+At gain 1 the time is mostly slewing, because charge sharing pulls out to about 0.06 V and the second stage's 3 uA source then charges the hold capacitor at about 1.25 V/us. At gain 16 the lead capacitor carries most of the output's dip onto inn, and after the loop has settled out recovers in a slow mode set by the tap resistance and the lead capacitor, with a smaller mode of the ladder's distributed substrate capacitance behind it. The ladder's 1.8 pF of substrate capacitance, which its matching needs, makes that mode slower than before the ladder was rebuilt (22.2 us at slow_cold). The 25 us stretch goal is missed at slow_cold (28.2 us) and, by 4 ns, at fast_hot_slow_passives (25.004 us), and met at slow_hot (24.9 us), so at gain 16 the sampling switch should stay closed for 30 us, or the sample rate be held to 16 kSa/s, where the band allows. The lead capacitor was sized for this figure (design notes, "Acquisition at gain 16 after the ladder was rebuilt").
 
 ## Power-down
 
@@ -166,11 +199,11 @@ With en low the bias is off, every tap is open, sin stays on the pair's gate, an
 
 | Pin | With en low |
 |---|---|
-| vdd | 1.000 uA to 1.132 uA in all, of which 1 uA is the current driven into ibias |
+| vdd | 1.000 uA to 1.134 uA in all, of which 1 uA is the current driven into ibias |
 | ibias | still sinks the 1 uA from its source; turn the source off to save it |
 | vcm | no DC current once out has settled, because the replica's divider is cut and out is pulled toward vcm through the ladder |
 | sin | on the pair's gate through the input switch, gate leakage only |
-| out | drifts toward vcm through the 7.7 MOhm ladder (about 0.26 V 19 us after a supply ramp at tt) |
+| out | drifts toward vcm through the 6.9 MOhm ladder |
 | clk, gain2 to gain0 | ignored; clk edges while en is low hold the reset state |
 | done | low |
 
@@ -192,6 +225,10 @@ A self-checking testbench under Verilator runs 274 searches against a behavioura
 
 ## Layout
 
-The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators, about 130,000 um2. The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. DRC is clean and LVS matches in the core's own configuration (same run).
+The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators, about 130,000 um2, and the ladder by layout/schwa_ladder.tcl, 39,894 um2. Both scripts share the small set of drawing procedures in layout/procs.tcl. The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. DRC is clean and LVS matches in the core's own configuration (same run).
 
 ![schwa_core layout](schwa_core_layout.png)
+
+The ladder's 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, with a dummy strip at each end shorted to vss. Each Kelvin tap leaves its strip's head on a wire of its own, apart from the joint that carries the ladder current. The tap, cal and input switches, the inverters and the lead capacitor sit below the array inside one guard ring. DRC is clean and LVS matches in the ladder's own configuration, whose row holds the extracted ladder at 4.55 MOhm or more (fast_hot), and a planted fault that swaps the gain-16 and gain-8 taps in the drawing fails LVS (same run).
+
+![schwa_ladder layout](schwa_ladder_layout.png)
