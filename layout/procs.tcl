@@ -116,10 +116,16 @@ proc new_cell {cell} {
     load $cell
 }
 
-# DROP SPACING
-# A drop runs on Metal3 from its pin to its net's track, so drops of
-# different nets must keep 0.8 um apart wherever their runs overlap. A
-# crowded pair stops the script, which leaves no GDS.
+# DROPS
+# A drop is a Metal3 pad at a pin, from which a Metal3 run goes to its net's
+# track. Runs of different nets must keep 0.8 um apart wherever they
+# overlap, and a crowded pair stops the script, which leaves no GDS.
+set drops {}
+proc drop {net x y} {
+    lappend ::drops [list $net [grid $x] [grid $y]]
+    pad metal3 $x $y 0.25
+}
+
 proc check_drops {} {
     global drops track
     set crowded {}

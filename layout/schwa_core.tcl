@@ -41,11 +41,6 @@ new_cell schwa_core
 # DROPS AND TRACKS
 # Every net has one Metal4 track below the cells. A pin reaches it by a Metal3
 # drop straight down, so drops of different nets must never share an x.
-set drops {}
-proc drop {net x y} {
-    lappend ::drops [list $net [grid $x] [grid $y]]
-    pad metal3 $x $y 0.25
-}
 
 proc small {inst} { return [expr {[height $inst] < 1.2}] }
 

@@ -79,11 +79,6 @@ proc strip_x {p} { return [expr {$::x0 + $::pitch * ($p + 1)}] }
 # DROPS AND TRACKS
 # Every net below the array has one Metal4 track. Pins reach it by Metal3
 # drops, the switches' from below and the array's from above.
-set drops {}
-proc drop {net x y} {
-    lappend ::drops [list $net [grid $x] [grid $y]]
-    pad metal3 $x $y 0.25
-}
 
 # Switches are wired on Metal1: the generator's vias on a short device leave
 # its gate and drain pads on Metal2 closer than M2.b allows.
