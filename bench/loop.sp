@@ -10,6 +10,7 @@
 * (sin follows it at gain 1), reached by trimming sin below.
 .param adc_closed = 1
 .param level = 0
+.param source_resistance = 10k
 .csparam level = {level}
 .csparam gain = {gain}
 
@@ -19,7 +20,7 @@ Ibias vdd ibias {ibias}
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 200
 Vsin sin_source 0 {level > 0 ? vcm + (level - vcm) / gain : vcm}
-Rsin sin_source sin 10k
+Rsin sin_source sin {source_resistance}
 
 * LOGIC LEVELS
 Ren vdd en 1k
