@@ -3,6 +3,7 @@ Schwa whole circuit: calibration from enable, then gain 16 and gains 1 to 8
 .include $ROOT/circuit/schwa_pga.spice
 .include $ROOT/circuit/schwa_digital.spice
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 .model schwa_cal_logic d_cosim simulation="$ROOT/build/cosim/schwa_cal.so"
 
 * TIMING
@@ -16,7 +17,7 @@ Schwa whole circuit: calibration from enable, then gain 16 and gains 1 to 8
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 {vcm}

@@ -2,6 +2,7 @@ Schwa whole circuit: calibration against an offset injected at the pair's gate
 
 .include $ROOT/circuit/schwa_digital.spice
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 .model schwa_cal_logic d_cosim simulation="$ROOT/build/cosim/schwa_cal.so"
 
 * TOP LEVEL WITH AN INJECTED OFFSET
@@ -29,7 +30,7 @@ Xlogic vdd vss en clk gain2 gain1 gain0 dec t5 t4 t3 t2 t1 t0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 {vcm}

@@ -1,10 +1,11 @@
 Schwa gain error at gain 16, closed loop through the ladder
 
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 {vcm}

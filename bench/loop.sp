@@ -1,6 +1,7 @@
 * Schwa loop gain, broken at the inverting gate of the pair
 
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 
 * CONDITIONS
 * Defaults for the rows that set neither. signoff writes its at values as
@@ -16,7 +17,7 @@
 
 * SUPPLY, BIAS AND REFERENCES
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 200
 Vsin sin_source 0 {level > 0 ? vcm + (level - vcm) / gain : vcm}

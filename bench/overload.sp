@@ -1,6 +1,7 @@
 Schwa overload recovery at gain 16, from the top rail
 
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 
 * TIMING
 * sin sits at vcm + 10 mV, is driven to vcm + 100 mV for 5 ms, then returns
@@ -13,7 +14,7 @@ Schwa overload recovery at gain 16, from the top rail
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 {vcm}

@@ -1,4 +1,5 @@
 Schwa acquisition time of the ADC hold capacitor after a full discharge
+.include $ROOT/bench/ibias_source.inc
 
 * TIMING
 * Two samples a period apart. The discharge switch opens t_gap before the
@@ -17,7 +18,7 @@ Schwa acquisition time of the ADC hold capacitor after a full discharge
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 * sin at vcm + min(0.1 V, 0.32 V / gain) puts out near 0.5 V at gain 1, 0.6 V

@@ -1,6 +1,7 @@
 Schwa signal range at one gain, DC sweep of sin
 
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 
 * SWEEP
 * One step moves out by about 4 mV at every gain, and the sweep runs out
@@ -16,7 +17,7 @@ Schwa signal range at one gain, DC sweep of sin
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 {vcm}

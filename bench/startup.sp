@@ -3,6 +3,7 @@ Schwa whole circuit: supply ramp with en low, then calibration from enable
 .include $ROOT/circuit/schwa_pga.spice
 .include $ROOT/circuit/schwa_digital.spice
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 .model schwa_cal_logic d_cosim simulation="$ROOT/build/cosim/schwa_cal_scrambled.so"
 
 * TIMING
@@ -20,7 +21,7 @@ Schwa whole circuit: supply ramp with en low, then calibration from enable
 * The bias current, vcm and sin come up with the supply, as they would from
 * a host on the same rail.
 Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
-Ibias vdd ibias PWL(0 0 {t_ramp} {ibias})
+Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
 Vcm vcm_src 0 PWL(0 0 {t_ramp} {vcm})

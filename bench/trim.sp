@@ -1,11 +1,12 @@
 * Schwa trim DAC, all 64 codes with the core as a unity-gain follower
 .include $ROOT/bench/adc_load.inc
+.include $ROOT/bench/ibias_source.inc
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 200
-Ibias vdd ibias {ibias}
+Xibias vdd ibias schwa_ibias_source
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
