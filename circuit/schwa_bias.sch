@@ -41,7 +41,7 @@ C {lab_pin.sym} 140 -150 0 0 {name=p22 lab=vss}
 T {NMOS LEGS} 280 -640 0 0 0.3 0.3 {}
 T {0.1 uA each into the PMOS reference and the cascode bias} 280 -610 0 0 0.2 0.2 {}
 T {MNC1 2/1: a 1 um cascode has less vdss than 2 um, which MNC1 needs under pbias at ss, 1.08 V, 85 C and 1.1 uA} 280 -590 0 0 0.2 0.2 {}
-T {MN2 is not cascoded: pcas at 0.45 V (1.08 V) has no room for two devices, and its 4% to 14% excess moves pcas by up to 6 mV} 280 -570 0 0 0.2 0.2 {}
+T {MN2 is not cascoded: pcas at 0.45 V (1.08 V) has no room for two devices, and its 7% to 23% excess moves pcas by a few mV, which the width of MP2 offsets} 280 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=MNC1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 0 {name=p23 lab=pbias}
 C {lab_pin.sym} 300 -300 0 0 {name=p24 lab=cascode_gate}

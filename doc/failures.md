@@ -211,3 +211,31 @@ With the ladder drawn, its extraction adds the wiring of the joints and taps tha
 | Acquisition, extracted | 35.3 us | 35.0 us | 33.8 us | 28.2 us | 28.6 us | 28.9 us | 29.4 us | 31.2 us |
 
 The lead capacitor is now 17.75 um square (0.48 pF). At that size the same testbench gives 20.3 us at tt, 24.9 us at slow_hot and 25.0 us at fast_hot_slow_passives, and the loop testbench gives at least 74.3 degrees at gains 2 and 16 at tt, slow_cold and fast_hot.
+
+## ibias pin too close to vdd for a microcontroller's source
+
+A microcontroller's bias output is an untrimmed cascoded PMOS source, within 10% of 1 uA, and it needs the ibias pin at least 0.4 V below vdd. The 1/80 NMOS level shift (MF) held the pin one strong-inversion gate drop above mirror_gate, at 0.673 V at tt, 0.791 V at slow_cold, 0.697 V at slow_hot and 0.554 V at fast_hot, so only 0.29 V was left at slow_cold and 0.38 V at slow_hot. Both terms of that stack are gate drops, and their spread over corners added up to 0.24 V.
+
+No size of MF could have cured it. The input cascodes need the pin about 8 kT/q plus their 4 kT/q margin above the mirror drains, which puts its floor at 0.534 V at fast_hot and 0.574 V at slow_hot, while the ceiling is 0.68 V at both 1.08 V corners. A gate drop stacked on mirror_gate would have to be at least 0.35 V at fast_hot and at most 0.35 V at slow_cold, and every gate drop is larger at ss and cold.
+
+MF is now a 1/16 PMOS with its gate on vss, its source on the pin and its drain into the diode MD. The pin sits one PMOS source-gate drop above vss, and the feedback through MD and the input units is as before. Its nwell is on vdd, so its back bias is largest at ff and 1.32 V, which lifts the pin most where the floor is highest and narrows the spread to 0.11 V. The pin now sits at 0.55 V to 0.66 V.
+
+With the new level shift, hand runs of the old bias testbench at ibias 0.9 uA and 1.1 uA gave 3.90 kT/q for MN0 at fast_hot and 0.9 uA, and 3.63 kT/q for MNC1 at slow_hot and 1.1 uA. The strong-inversion MB moves the mirror drains with the current and the process, in the direction that hurts each end. We made these changes:
+
+- The mirror units (MD, MN0, MN1, MN2) are 4/10 instead of 1/10. Their vdss is lower at 85 C, which gives MN0 and MN1 about 0.5 kT/q.
+- The cascodes are 1 um long (MNC0 nine 2.22/1 fingers, MNC1 2/1), which lowers their vdss under pbias. MNC0 is 11% wider than MNC1 so that the two mirror drains agree at fast_hot, where MNC1 sees twice the drain voltage of MNC0.
+- MB is 0.15/39, MP3 0.53/30 and MP2 0.56/15, which keep pcas within 2 mV of its old level at tt and balance the margins of MN0 at fast_hot against MNC1 at slow_hot.
+
+The bias testbench now loads the bias with the extracted core as a follower at mid code, and feeds ibias from a cascoded PMOS source (bench/ibias_source.inc). Every figure below is from `signoff sim signoff/schwa.toml bias --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives --at ibias=0.9e-6,1e-6,1.1e-6` on commit 73923e9. The figures before are from the old bias testbench on commit b81fb5d, with its replica legs, at 1 uA.
+
+| Corner | Pin before | Pin after, 0.9 / 1.0 / 1.1 uA | vdd less pin, worst | Smallest margin, 0.9 / 1.0 / 1.1 uA (kT/q) | MN1 against ibias/10 |
+|---|---|---|---|---|---|
+| tt | 0.673 V | 0.604 / 0.613 / 0.622 V | 0.578 V | 4.84 / 5.16 / 5.46 | +0.35% |
+| slow_cold | 0.791 V | 0.644 / 0.652 / 0.660 V | 0.420 V | 5.29 / 5.64 / 5.98 | -0.72% |
+| slow_hot | 0.697 V | 0.615 / 0.625 / 0.635 V | 0.445 V | 4.92 / 5.00 / 4.39 | +0.39% |
+| fast_hot | 0.554 V | 0.550 / 0.561 / 0.571 V | 0.749 V | 4.33 / 4.66 / 4.96 | +1.48% |
+| fast_hot_slow_passives | 0.554 V | 0.550 / 0.561 / 0.571 V | 0.749 V | 4.33 / 4.66 / 4.96 | +1.48% |
+
+The smallest margin now covers MF as well as MNC0, MN0, MNC1, MN1 and MP1. MN1 runs 1.5% high at fast_hot against 0.64% before, because the wider units lean more on their drain voltage there. MP1, which sets pbias for the core's legs, stays within 0.9% of ibias/10 at every corner and current. MN2 runs 7% to 23% high and moves only pcas. The extracted core renumbers its devices, so the testbench no longer prints the core's leg currents and margins. It prints the drain-source voltages of the tail unit, the tail cascode and the replica's tail unit, read by node. The own rows ibias_headroom and bias_cascode_margin_ibias hold the headroom and margins at the ends of the current range.
+
+The trim step is a ratio of the replica's and the pair's currents, so it holds over the current range. `signoff sim signoff/schwa.toml trim --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives --at ibias=0.9e-6,1.1e-6 --samples 0` on commit 73923e9 gives a step of 0.404 mV (slow_cold, 0.9 uA) to 0.477 mV (fast_hot_slow_passives, 1.1 uA) and a span of at least 12.70 mV (slow_cold, 0.9 uA), which the own rows trim_step_ibias and trim_span_ibias hold. The calibration testbench at tt (`signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1`, same commit) settles on code 33 with 0.095 mV of offset, is ready at 2.020 ms and draws 5.69 uW to 5.71 uW over the five gains, the pin's 1 uA included and the source's own reference legs left out. The other testbenches, the mismatch seeds and the loop rows at 0.9 uA and 1.1 uA were not run with the new bias.
