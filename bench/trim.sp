@@ -37,6 +37,7 @@ Rsearch search_drive search 1k
 * slow_cold found one code only through ngspice's transient fallback, 16 steps
 * off, and a transient settles from wherever its start left the reference.
 .options reltol=1e-4
+.csparam vdd_level = {vdd}
 
 .control
 set num_threads=1
@@ -78,5 +79,72 @@ let half_step_mv = (out_search - vcm_search) * 1000 - trim[31]
 let half_step_ratio = half_step_mv / lsb_mv
 echo "half_step_mv = $&half_step_mv"
 echo "half_step_ratio = $&half_step_ratio"
+
+* CODE KEPT BY THE SEARCH
+* A trial bit is kept while out stays above vcm with the half step on, so the
+* kept code is the one nearest to zero offset, as in the calibration.
+let code_kept = 0
+let weight = 32
+while weight >= 1
+  let trial = code_kept + weight
+  if trim[trial] + half_step_mv > 0
+    let code_kept = trial
+  end
+  let weight = weight / 2
+end
+let offset_kept_mv = trim[code_kept]
+echo "code_kept = $&code_kept"
+echo "offset_kept_mv = $&offset_kept_mv"
+
+* KEPT CODE HELD OVER TEMPERATURE
+* Each bit source is held at the kept code's level from time zero, and search
+* stays low, because its pulse comes long after these runs end. Each run
+* settles for as long as the sweep's start-up before it is read.
+let level = vdd_level * (floor(code_kept / 32) - 2 * floor(code_kept / 64))
+alter @vt5[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+let level = vdd_level * (floor(code_kept / 16) - 2 * floor(code_kept / 32))
+alter @vt4[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+let level = vdd_level * (floor(code_kept / 8) - 2 * floor(code_kept / 16))
+alter @vt3[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+let level = vdd_level * (floor(code_kept / 4) - 2 * floor(code_kept / 8))
+alter @vt2[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+let level = vdd_level * (floor(code_kept / 2) - 2 * floor(code_kept / 4))
+alter @vt1[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+let level = vdd_level * (code_kept - 2 * floor(code_kept / 2))
+alter @vt0[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+
+option temp=-40
+tran 0.2u 300u 0 1u
+meas tran out_cold find v(out) at=299u
+meas tran vcm_cold find v(vcm) at=299u
+let offset_cold_mv = (out_cold - vcm_cold) * 1000
+echo "offset_cold_mv = $&offset_cold_mv"
+set offset_cold = "$&offset_cold_mv"
+
+option temp=27
+tran 0.2u 300u 0 1u
+meas tran out_room find v(out) at=299u
+meas tran vcm_room find v(vcm) at=299u
+let offset_room_mv = (out_room - vcm_room) * 1000
+echo "offset_room_mv = $&offset_room_mv"
+set offset_room = "$&offset_room_mv"
+
+option temp=85
+tran 0.2u 300u 0 1u
+meas tran out_hot find v(out) at=299u
+meas tran vcm_hot find v(vcm) at=299u
+let offset_hot_mv = (out_hot - vcm_hot) * 1000
+echo "offset_hot_mv = $&offset_hot_mv"
+
+* DRIFT FROM 27 C
+let drift_cold_mv = $offset_cold - $offset_room
+let drift_hot_mv = offset_hot_mv - $offset_room
+let drift_mv = abs(drift_cold_mv)
+if abs(drift_hot_mv) > drift_mv
+  let drift_mv = abs(drift_hot_mv)
+end
+echo "drift_cold_mv = $&drift_cold_mv"
+echo "drift_hot_mv = $&drift_hot_mv"
+echo "drift_mv = $&drift_mv"
 .endc
 .end

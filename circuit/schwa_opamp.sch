@@ -43,15 +43,17 @@ C {lab_pin.sym} 460 -380 0 0 {name=p24 lab=tail}
 C {lab_pin.sym} 460 -350 0 0 {name=p25 lab=ld1}
 
 T {DEGENERATED MIRROR LOAD} 200 -240 0 0 0.3 0.3 {}
-T {300 squares of rhigh under each 3/3 device, 0.5 MOhm and 75 mV at tt:} 200 -210 0 0 0.2 0.2 {}
+T {300 squares of rhigh under each device, 0.5 MOhm and 75 mV at tt:} 200 -210 0 0 0.2 0.2 {}
 T {the mirror's noise falls by (1 + gm R) squared, and M4 keeps 0.15 V of drain at ff hot with slow passives} 200 -190 0 0 0.2 0.2 {}
 T {0.9 pF across each resistor keeps the ld1 pole above the loop crossover} 200 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M3 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8/2.5 runs near the second stage's current density, so ld1 follows ld2 over temperature and M4's drain error stays small;} 200 -300 0 0 0.2 0.2 {}
+T {its small gate keeps the ld1 pole where the 3/3 device had it} 200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M3 l=2.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 0 {name=p26 lab=ld1}
 C {lab_pin.sym} 420 -100 0 0 {name=p27 lab=ld1}
 C {lab_pin.sym} 460 -100 0 0 {name=p28 lab=vss}
 C {lab_pin.sym} 460 -70 0 0 {name=p29 lab=source_in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M4 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M4 l=2.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -130 0 0 {name=p30 lab=ld2}
 C {lab_pin.sym} 220 -100 0 0 {name=p31 lab=ld1}
 C {lab_pin.sym} 260 -100 0 0 {name=p32 lab=vss}

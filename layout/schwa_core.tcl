@@ -5,7 +5,7 @@ set table {
     MT   sg13_lv_pmos 0.92 10   4
     MTC  sg13_lv_pmos 0.92 2    4
     M12  sg13_lv_pmos 8.4  5.25 2
-    M34  sg13_lv_nmos 3    3    1
+    M34  sg13_lv_nmos 0.8  2.5  1
     R34  rhigh        0.5  150  1
     C34  cap_cmim     24.5 24.5 1
     MP   sg13_lv_pmos 1    10   30

@@ -1,0 +1,65 @@
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LSB = 0.4
+HALF = 0.2
+PRINTED = ("lsb_mv", "code_kept", "offset_kept_mv", "offset_cold_mv", "offset_room_mv", "offset_hot_mv",
+           "drift_cold_mv", "drift_hot_mv", "drift_mv")
+
+
+def run_bench(tmp_path, offset, cold, hot):
+    """The trim testbench on a stub core with a known offset, step and drift."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    title, *body = (ROOT / "bench" / "trim.sp").read_text().splitlines()
+    body = [line for line in body if not line.startswith(".include $ROOT")]
+    deck = [title,
+            ".param vdd = 1.2 vcm = 0.4 ibias = 1e-6",
+            f".param offset_mv = {offset} cold_mv = {cold} hot_mv = {hot} lsb_mv = {LSB} half_mv = {HALF}",
+            ".temp 27",
+            (ROOT / "tests" / "cases" / "trim_stub.spice").read_text(),
+            *body]
+    path = tmp_path / "trim.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in PRINTED:
+            figures[name.strip()] = float(value)
+    assert set(figures) == set(PRINTED), done.stdout
+    return figures
+
+
+def nearest_code(offset):
+    return min(range(64), key=lambda code: abs(offset + LSB * (31.5 - code)))
+
+
+@pytest.mark.parametrize("offset, cold, hot, worst", [(1.05, -0.3, 0.45, 0.45), (-2.3, -0.45, 0.3, 0.45),
+                                                      (0.5, 0.12, -0.08, 0.12)])
+def test_drift_at_the_kept_code_in_either_order(tmp_path, offset, cold, hot, worst):
+    figures = run_bench(tmp_path, offset, cold, hot)
+    code = nearest_code(offset)
+    room = offset + LSB * (31.5 - code)
+    assert figures["lsb_mv"] == pytest.approx(LSB, abs=1e-4)
+    assert figures["code_kept"] == code
+    assert figures["offset_kept_mv"] == pytest.approx(room, abs=1e-3)
+    assert figures["offset_room_mv"] == pytest.approx(room, abs=1e-3)
+    assert figures["offset_cold_mv"] == pytest.approx(room + cold, abs=1e-3)
+    assert figures["offset_hot_mv"] == pytest.approx(room + hot, abs=1e-3)
+    assert figures["drift_cold_mv"] == pytest.approx(cold, abs=1e-3)
+    assert figures["drift_hot_mv"] == pytest.approx(hot, abs=1e-3)
+    assert figures["drift_mv"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_search_rounds_with_the_half_step(tmp_path):
+    # code 30 leaves +0.3 mV and code 31 leaves -0.1 mV, so a plain keep-or-clear
+    # search would stop at 30
+    figures = run_bench(tmp_path, -0.3, 0.0, 0.0)
+    assert figures["code_kept"] == 31
+    assert figures["offset_room_mv"] == pytest.approx(-0.1, abs=1e-3)
