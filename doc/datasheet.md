@@ -175,6 +175,8 @@ The offset record runs the model 1000 times a corner (`make offset-record`, outs
 
 The model's pre-trim sigma is 39% to 59% above the 20 seeds of this run. The same 20 seeds read 0.46 mV at tt before the ladder was drawn, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.03 mV, because the residual is set by the step and the rounding and not by the pre-trim spread.
 
+The calibration holds its code while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.36 mV over 20 mismatch seeds on the way to -40 C or 85 C (trim testbench on the extracted core, tt), which is at most 6.2 uV/K. Re-enable the part after its temperature has changed by more than 40 C since the last calibration to keep the offset within 0.5 mV.
+
 ## Overload recovery
 
 After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 30.5 us at tt and at most 41.6 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.

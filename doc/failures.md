@@ -211,3 +211,34 @@ With the ladder drawn, its extraction adds the wiring of the joints and taps tha
 | Acquisition, extracted | 35.3 us | 35.0 us | 33.8 us | 28.2 us | 28.6 us | 28.9 us | 29.4 us | 31.2 us |
 
 The lead capacitor is now 17.75 um square (0.48 pF). At that size the same testbench gives 20.3 us at tt, 24.9 us at slow_hot and 25.0 us at fast_hot_slow_passives, and the loop testbench gives at least 74.3 degrees at gains 2 and 16 at tt, slow_cold and fast_hot.
+
+## Offset drift after trim from the mirror's drain levels
+
+With the trim code held at the one kept at 27 C (code 33 on the nominal die), the offset moved from 0.086 mV at 27 C to -0.245 mV at -40 C and 0.578 mV at 85 C, a drift of 0.49 mV, and 0.60 mV on the worst of 20 mismatch seeds at tt. The untrimmed offset at mid code grew faster than absolute temperature. The operating point at code 33 shows where it comes from. It was taken on the schematic of commit b81fb5d with the trim testbench's deck, its bit sources held at code 33 and an `op` at each temperature, tt models throughout:
+
+| Node or device | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| ld1 | 328 mV | 269 mV | 213 mV |
+| ld2 (second stage's gate) | 375 mV | 337 mV | 301 mV |
+| ld2 - ld1 | 47.6 mV | 68.4 mV | 88.6 mV |
+| Drop across R3 | 80.7 mV | 72.3 mV | 64.5 mV |
+| M3 gate-source voltage | 247 mV | 197 mV | 148 mV |
+| M4 output conductance | 125 nA/V | 125 nA/V | 124 nA/V |
+| DAC current into ld1, ld2 | 39.5 nA, 36.4 nA | 33.7 nA, 31.1 nA | 30.1 nA, 28.0 nA |
+| gm1 | 5.87 uS | 4.77 uS | 4.09 uS |
+
+M4's drain sits at ld2 and M3's at ld1, and this kit's NMOS has gds/Id near 0.8 /V there. The error current gds4 (ld2 - ld1) / (1 + gm4 R4) is 3.2 nA at 27 C, or 0.66 mV at the input, which is most of the nominal die's untrimmed offset. ld2 is the gate level of the self-cascode second stage, which runs at about eight times the mirror's current density, so the gap between the two gate levels grows as n Ut ln 8. The rhigh drop under M3 falls with temperature, and gm1 and the degeneration's loop gain fall as well, so the error grows faster than absolute temperature. The DAC is not the source: its three-unit difference at code 33 gives the same input step at each temperature, because the unit follows the replica.
+
+M3 and M4 are now 0.8/2.5 instead of 3/3, near the second stage's current density, so ld1 sits at ld2's level: ld2 - ld1 is -1.4 mV, 10.7 mV and 22.9 mV at -40 C, 27 C and 85 C, and M4 keeps 0.17 V of drain voltage at fast_hot_slow_passives. The first attempt kept the gate area (1.2/7.5), which brought ld2 - ld1 within 5 mV at every temperature, but gm3 fell from 4.08 uS to 2.80 uS against an unchanged gate capacitance, and the mirror pole took 4.2 degrees from the gain-1 phase margin at fast_hot (56.4 to 52.2 degrees). The smaller gate gives back what the lower gm3 costs. We compared sizes with the same operating-point deck and with the loop testbench's deck at fast_hot, gain 1, from `signoff sim signoff/schwa.toml loop --corner fast_hot --at gain=1` on commit b81fb5d, with the two devices resized by hand in the extracted core's netlist:
+
+| M3, M4 | Gate area | ld2 - ld1 at 27 C | Offset change at code 33, to -40 C and to 85 C | Phase margin, gain 1, fast_hot |
+|---|---|---|---|---|
+| 3/3 (before) | 9 um2 | 68.4 mV | -0.331 mV, +0.492 mV | 56.4 deg |
+| 1.2/7.5 | 9 um2 | -0.1 mV | +0.005 mV, +0.020 mV | 52.2 deg |
+| 0.6/3.75 | 2.25 um2 | -12.7 mV | +0.020 mV, +0.006 mV | 55.1 deg |
+| 0.65/2.6 | 1.69 um2 | 1.0 mV | -0.041 mV, +0.095 mV | 56.2 deg |
+| 0.8/2.5 (kept) | 2 um2 | 10.7 mV | -0.084 mV, +0.154 mV | 56.5 deg |
+
+The denser devices cancel the drift better but cost up to a degree of margin at fast_hot, where gain 1 has least. The smaller gate area raises the mirror's share of the untrimmed offset: the mid-code offset over the 20 seeds at tt has a sigma of 1.06 mV instead of 0.44 mV, still far inside the 12.7 mV span, and the drift now spreads more from seed to seed.
+
+The trim testbench now finds the code that the search keeps (trial bits kept while the offset with the half step on stays above zero), holds it, and reads the offset again at -40 C, 27 C and 85 C. drift_mv is the larger change from 27 C. On the extracted core (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold --samples 20` on commit eac8e82) it is 0.177 mV on the nominal die at tt (code 32, -0.109 mV at 27 C, -0.217 mV at -40 C, 0.068 mV at 85 C) and at most 0.360 mV over the 20 seeds, against 0.492 mV and 0.603 mV from the same command on commit b81fb5d with this testbench. The own stretch rows drift_after_trim and drift_after_trim_mismatch hold it at 0.5 mV.
