@@ -7,22 +7,28 @@ Schwa whole circuit: calibration from enable, then gain 16 and gains 1 to 8
 .model schwa_cal_logic d_cosim simulation="$ROOT/build/cosim/schwa_cal.so"
 
 * TIMING
-* en rises at 20 us, clk rises at 5 us + n 10 us, done near 2.03 ms
+* vdd ramps up to 10 us with en low, en rises at 20 us, clk rises at
+* 5 us + n 10 us, done near 2.02 ms
+.param t_ramp = 10u
 .param t_en = 20u
-.param t_sin = 2.25m
-.param t_g1 = 2.40m
-.param t_g2 = 2.50m
-.param t_g4 = 2.60m
-.param t_g8 = 2.70m
+.param t_sin = 2.15m
+.param t_g1 = 2.25m
+.param t_g2 = 2.31m
+.param t_g4 = 2.37m
+.param t_g8 = 2.43m
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from a supply ramp with en low, the order the pins ask for.
+* Every node then starts at zero, so the operating point needs no stepping,
+* where the powered-down circuit at full supply left ngspice's gmin and
+* source stepping without a solution at slow_cold.
+Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
 Xibias vdd ibias schwa_ibias_source
 
 * COMMON MODE AND INPUT
-Vcm vcm_src 0 {vcm}
+Vcm vcm_src 0 PWL(0 0 {t_ramp} {vcm})
 Rcm vcm_src vcm 200
-Vsin sin_src 0 PWL(0 {vcm + 0.02} {t_sin} {vcm + 0.02} {t_sin + 1u} {vcm} {t_g1} {vcm} {t_g1 + 1u} {vcm + 0.02})
+Vsin sin_src 0 PWL(0 0 {t_ramp} {vcm + 0.02} {t_sin} {vcm + 0.02} {t_sin + 1u} {vcm} {t_g1} {vcm} {t_g1 + 1u} {vcm + 0.02})
 Rsin sin_src sin 10k
 
 * PINS: 1 kOhm, 10 ns edges
@@ -41,7 +47,9 @@ Rg0 g0_src gain0 1k
 * SIMULATOR
 * Two mismatch seeds stopped on "timestep too small" where the loop closes
 * after an open-loop phase; a tighter reltol carries them through.
-.options reltol=1e-4
+* KLU orders the extracted resistor bodies' coupling capacitors with little
+* fill-in, where Sparse 1.3 took two thirds of the run factoring them.
+.options reltol=1e-4 klu
 
 * DEVICE AND ADC LOAD
 Xdut vdd 0 sin vcm ibias en clk gain2 gain1 gain0 out done schwa_pga
@@ -52,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(out) v(vcm) v(sin) v(vdd) v(en) v(done) v(gain2) v(gain1) v(gain0) i(Vdd) v(xdut.cal) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-tran 0.1u 2.8m 0 0.5u
+tran 0.1u 2.49m 0 0.5u
 wrdata calibration.dat v(out) v(vcm) v(sin) v(vdd) v(en) v(done) v(gain2) v(gain1) v(gain0) i(Vdd) v(xdut.cal) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 rusage time > rusage.txt
 .endc

@@ -11,11 +11,11 @@ Schwa whole circuit: supply ramp with en low, then calibration from enable
 * calibration testbench's, 20 us later.
 .param t_ramp = 20u
 .param t_en = 40u
-.param t_sin = 2.27m
-.param t_g1 = 2.42m
-.param t_g2 = 2.52m
-.param t_g4 = 2.62m
-.param t_g8 = 2.72m
+.param t_sin = 2.17m
+.param t_g1 = 2.27m
+.param t_g2 = 2.33m
+.param t_g4 = 2.39m
+.param t_g8 = 2.45m
 
 * SUPPLY AND BIAS
 * The bias current, vcm and sin come up with the supply, as they would from
@@ -44,7 +44,9 @@ Rg1 g1_src gain1 1k
 Rg0 g0_src gain0 1k
 
 * SIMULATOR
-.options reltol=1e-4
+* KLU orders the extracted resistor bodies' coupling capacitors with little
+* fill-in, where Sparse 1.3 took two thirds of the run factoring them.
+.options reltol=1e-4 klu
 
 * DEVICE AND ADC LOAD
 Xdut vdd 0 sin vcm ibias en clk gain2 gain1 gain0 out done schwa_pga
@@ -55,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(out) v(vcm) v(sin) v(vdd) v(en) v(done) v(gain2) v(gain1) v(gain0) i(Vdd) v(xdut.cal) v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.xlogic.done_a)
-tran 0.1u 2.82m 0 0.5u
+tran 0.1u 2.51m 0 0.5u
 
 * POWER-UP STATE
 * The logic's done must start high and be low again before en rises, or the
