@@ -29,14 +29,15 @@ C {lab_pin.sym} 20 -380 0 0 {name=p16 lab=vdd}
 C {lab_pin.sym} 20 -350 0 0 {name=p17 lab=tail}
 
 T {INPUT PAIR} 200 -640 0 0 0.3 0.3 {}
-T {2 x 8.4/5.25 a side: 88 um2 of gate for 1/f, gm1 as before at 0.18 uA} 200 -610 0 0 0.2 0.2 {}
-T {L stays short because the pair's gate capacitance and channel delay cost phase margin} 200 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -380 0 0 {name=M1[1:0] l=5.25u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 x 4.8/3 a side: the W/L of 2 x 8.4/5.25 at a third of the gate area, so gm1 and the} 200 -610 0 0 0.2 0.2 {}
+T {upper common-mode limit stay put. At gain 1 the tail follows out, and the gate capacitance on inp} 200 -590 0 0 0.2 0.2 {}
+T {(cgs and cgb, both to tail) feeds that back into inp through the source resistance on sin} 200 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -380 0 0 {name=M1[1:0] l=3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -410 0 0 {name=p18 lab=tail}
 C {lab_pin.sym} 220 -380 0 0 {name=p19 lab=inp}
 C {lab_pin.sym} 260 -380 0 0 {name=p20 lab=tail}
 C {lab_pin.sym} 260 -350 0 0 {name=p21 lab=ld2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -380 0 0 {name=M2[1:0] l=5.25u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -380 0 0 {name=M2[1:0] l=3u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -410 0 0 {name=p22 lab=tail}
 C {lab_pin.sym} 420 -380 0 0 {name=p23 lab=inn}
 C {lab_pin.sym} 460 -380 0 0 {name=p24 lab=tail}
@@ -93,15 +94,21 @@ C {lab_pin.sym} 940 -100 0 0 {name=p78 lab=vss}
 C {lab_pin.sym} 940 -70 0 0 {name=p79 lab=vss}
 
 T {COMPENSATION} 1120 -640 0 0 0.3 0.3 {}
-T {Cc 18.5 um square, 0.52 pF, bottom plate on out: as large as GBW allows, 1.08 MHz at slow_hot} 1120 -610 0 0 0.2 0.2 {}
-T {Rz 320 squares of rppd, 82 kOhm (4.6/gm2 at tt, gm2 from the model): the zero sits above crossover, so the loop gain} 1120 -590 0 0 0.2 0.2 {}
-T {falls through it. Above the zero the gain flattens near gm1 Rz, which sets the gain margin with the ADC} 1120 -570 0 0 0.2 0.2 {}
-T {switch open (10.8 dB at slow_cold). A smaller Rz costs phase margin at fast_hot (57.3 deg here)} 1120 -550 0 0 0.2 0.2 {}
+T {Cc 17.5 um square, 0.46 pF, bottom plate on out: GBW above 1 MHz at slow_hot with ibias at 0.9 uA} 1120 -610 0 0 0.2 0.2 {}
+T {Rz 400 squares of rppd, 102 kOhm: the zero sits above crossover, so the loop gain falls through it.} 1120 -590 0 0 0.2 0.2 {}
+T {Above the zero the gain flattens near gm1 Rz, which sets the gain margin with the ADC switch open} 1120 -570 0 0 0.2 0.2 {}
+T {(slow_cold, ibias 1.1 uA). A smaller Rz costs phase margin at fast_hot with the switch closed.} 1120 -550 0 0 0.2 0.2 {}
 T {rppd moves 10% over corners where rhigh moves twofold, so one Rz suits ss cold and ff hot} 1120 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 -420 0 0 {name=RZ[1:0] w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -420 0 0 {name=RZ[1:0] w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -450 0 0 {name=p62 lab=ld2,z1}
 C {lab_pin.sym} 1160 -390 0 0 {name=p63 lab=z1,zero}
-C {sg13g2_pr/cap_cmim.sym} 1160 -330 0 0 {name=CC model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -330 0 0 {name=CC model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 -360 0 0 {name=p64 lab=zero}
 C {lab_pin.sym} 1160 -300 0 0 {name=p65 lab=out}
 
+T {INPUT CAPACITOR} 1400 -640 0 0 0.3 0.3 {}
+T {18 um square, 0.49 pF: against the pair's 120 fF on inp it divides what the tail returns} 1400 -610 0 0 0.2 0.2 {}
+T {through a 1 MOhm source by five. Input pole 0.27 MHz at 1 MOhm, 2.7 MHz at 100 kOhm} 1400 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 -500 0 0 {name=CIN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -530 0 0 {name=p66 lab=inp}
+C {lab_pin.sym} 1440 -470 0 0 {name=p67 lab=vss}

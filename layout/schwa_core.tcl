@@ -4,15 +4,16 @@
 set table {
     MT   sg13_lv_pmos 0.92 10   4
     MTC  sg13_lv_pmos 0.92 2    4
-    M12  sg13_lv_pmos 8.4  5.25 2
+    M12  sg13_lv_pmos 4.8  3    2
     M34  sg13_lv_nmos 3    3    1
     R34  rhigh        0.5  150  1
     C34  cap_cmim     24.5 24.5 1
     MP   sg13_lv_pmos 1    10   30
     M5B  sg13_lv_nmos 9.75 1.5  1
     M5   sg13_lv_nmos 2    0.5  1
-    RZ   rppd         0.5  160  1
-    CC   cap_cmim     18.5 18.5 1
+    RZ   rppd         0.5  200  1
+    CC   cap_cmim     17.5 17.5 1
+    CIN  cap_cmim     18   18   1
     MRT  sg13_lv_pmos 1    10   1
     MRTC sg13_lv_pmos 1    2    1
     MRAB sg13_lv_pmos 12   7    1
@@ -291,6 +292,11 @@ set top [column $column_x $base $items tail_source]
 set x2 [expr {$column_x + [width MTC0] + $clear + 1.6}]
 nwell_ring vdd [expr {$column_x - $clear}] [expr {$base - $clear}] $x2 [expr {$top + $clear}]
 set cursor [expr {$x2 + 6.0}]
+
+# OP-AMP: INPUT CAPACITOR
+# Left of RZ, because the ld2 track on Metal5 starts at RZ's tap and would
+# cross a bottom plate further right.
+capacitor CIN CIN inp vss
 
 # OP-AMP: COMPENSATION
 # RZ runs from zero to ld2, both ends on the bottom pads.

@@ -128,7 +128,7 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
-| sin | input | sensor input |
+| sin | input | sensor input, from a source resistance of up to 100 kOhm at every gain (the loop keeps its margins up to 1 MOhm at gain 1) |
 | vcm | input | 0.4 V common mode and the ladder's foot, from a source under 500 Ohm |
 | ibias | input | 1 uA flowing into the pin |
 | en | input | enable; low powers everything down and clears the trim. en must stay low until vdd is in range (1.08 V to 1.32 V) |

@@ -211,3 +211,43 @@ With the ladder drawn, its extraction adds the wiring of the joints and taps tha
 | Acquisition, extracted | 35.3 us | 35.0 us | 33.8 us | 28.2 us | 28.6 us | 28.9 us | 29.4 us | 31.2 us |
 
 The lead capacitor is now 17.75 um square (0.48 pF). At that size the same testbench gives 20.3 us at tt, 24.9 us at slow_hot and 25.0 us at fast_hot_slow_passives, and the loop testbench gives at least 74.3 degrees at gains 2 and 16 at tt, slow_cold and fast_hot.
+
+## Gain-1 margin with a high-impedance source
+
+With 100 kOhm on sin, the phase margin at gain 1 was 50.7 degrees at fast_hot and 54.9 degrees at tt on the extracted core and ladder, and 31.3 degrees at fast_hot with 1 MOhm. At gain 1 the pair's common source (tail) follows out, and inp hangs on tail through the pair's gate capacitance. The operating point at fast_hot gives each 8.4/5.25 finger 93 fF of cgs and 78 fF of cgb, both to tail because the well is tied there, so inp carried 342 fF to tail plus 12.7 fF of wiring. Its gate-drain capacitance to ld2 was only 7 fF (overlap and wiring). Through the source resistance, this capacitance returns part of the loop's signal into inp. In the voltage-injection run at 1 MHz and fast_hot, tail moved by 0.49 of inn and inp by 0.113 of inn at +81 degrees with 100 kOhm, which fits 365 fF. The return acts like a pole at 2/(Rs C), 8.7 MHz for 100 kOhm and 0.87 MHz for 1 MOhm. Varying only the source resistance (fast_hot, gain 1) gave:
+
+| Source resistance on sin | 1 Ohm | 10 kOhm | 100 kOhm | 1 MOhm |
+|---|---|---|---|---|
+| Phase margin, before | 57.1 deg | 56.4 deg | 50.7 deg | 31.3 deg |
+
+The same capacitance also loads tail, and it cost margin with the ADC switch open as well. We tried smaller pairs at the old W/L (hand runs on copies of the loop testbench's extracted deck, with the pair's devices and their wiring capacitance to tail scaled in place), at fast_hot with 100 kOhm and at slow_cold with the ADC switch open and ibias at 1.1 uA. Noise is the noise testbench's figure at slow_hot with the pair edited the same way.
+
+| Pair a side | Gate area a side | PM, 100 kOhm | PM, 1 MOhm | GM, switch open | Noise, slow_hot |
+|---|---|---|---|---|---|
+| 2 x 8.4/5.25 (as built) | 88 um2 | 50.7 deg | 31.3 deg | 9.6 dB | 164.3 nV/rtHz |
+| 2 x 5.6/3.5 | 39 um2 | 58.6 deg | 43.4 deg | 14.7 dB | 170.0 nV/rtHz |
+| 2 x 4.2/2.625 | 22 um2 | 61.4 deg | 50.2 deg | 18.3 dB | 177.7 nV/rtHz |
+| 2 x 2.8/1.75 | 10 um2 | 63.6 deg | 56.6 deg | not run | 198.3 nV/rtHz |
+
+The pair is now 2 x 4.8/3 a side (29 um2). Its W/L is unchanged, so gm1, the trim step and the upper common-mode limit stay put, while the capacitance on inp falls to about a third. The pair's flicker noise rises with the smaller area. The trim absorbs the larger untrimmed offset, because the pair's share of the pre-trim sigma (0.36 mV in all) grows by a factor of 1.75 at most, against a span of 12 mV. To stop the return at source resistances near 1 MOhm as well, inp now carries an 18 um cap_cmim (0.49 pF) to vss, which divides what tail returns by about five. Its input pole is 0.27 MHz with 1 MOhm and 2.7 MHz with 100 kOhm.
+
+## Loop over the ibias range
+
+ibias sets every current in the core. At 0.90 uA the GBW at slow_hot was 0.966 MHz, and at 1.10 uA the gain margin at slow_cold with the ADC switch open was 9.61 dB. Rz traded the phase margin at fast_hot against that gain margin, and Cc traded the phase margin against the GBW. The smaller pair gave margin back at both ends (table above), and we spent it on both. Cc is now 17.5 um square (0.46 pF) in place of 18.5 um, which lifts the GBW by about 12%, and Rz is 400 squares (two 0.5/100 bars of rppd) in place of 320, which moves its zero down and buys about 2 degrees at fast_hot. No current was added, and gm2 is unchanged.
+
+| Worst over the five corners, extracted | Before | After |
+|---|---|---|
+| PM at gain 1, 100 kOhm on sin (fast_hot) | 50.7 deg | 60.1 deg |
+| PM at gain 1, 1 MOhm on sin (fast_hot) | 31.3 deg | 62.0 deg |
+| GBW at gain 1, ibias 0.9 uA (fast_hot_slow_passives) | 0.964 MHz | 1.079 MHz |
+| PM at gains 1, 2 and 16, ibias 0.9 and 1.1 uA (fast_hot) | 56.3 deg | 61.2 deg |
+| GM at gains 1, 2 and 16, both switch states, ibias 0.9 and 1.1 uA (slow_cold, open) | 9.61 dB | 13.8 dB |
+| PM at gain 1 (fast_hot) | 56.4 deg | 61.9 deg |
+| GBW at gain 1 (slow_hot) | 1.057 MHz | 1.183 MHz |
+| GM at gain 1, switch open (slow_cold) | 10.7 dB | 15.1 dB |
+
+The figures come from `signoff sim signoff/schwa.toml loop --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2` on the extracted core and ladder, before on commit b81fb5d with the new rows added, after on the commit that carries this note. The own rows phase_margin_source, phase_margin_source_1meg (stretch), gbw_ibias, phase_margin_ibias and gain_margin_ibias hold them.
+
+## Input capacitor shorted ld2 in the drawn core
+
+The first drawing of the core placed the input capacitor right of Rz, and LVS found ld2 merged with vss. The ld2 track runs on Metal5 from Rz's tap to the pair, and Metal5 is also the MIM's bottom plate, which was on vss. The capacitor now stands left of Rz, where no Metal5 track passes.
