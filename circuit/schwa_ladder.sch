@@ -79,9 +79,9 @@ C {lab_pin.sym} 1020 130 0 0 {name=p41 lab=sin}
 C {lab_pin.sym} 1020 100 0 0 {name=p42 lab=vss}
 
 T {LEAD CAPACITOR} 1160 -240 0 0 0.3 0.3 {}
-T {17.75u square, 0.48 pF: carries feedback past the ladder's substrate capacitance at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
+T {18u square, 0.49 pF: carries feedback past the ladder's substrate capacitance at gains 2 to 16} 1160 -200 0 0 0.2 0.2 {}
 T {and, of the sizes tried on the extracted ladder, settles the ADC's hold capacitor soonest at gain 16} 1160 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=17.75e-6 l=17.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CL model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=p43 lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=p44 lab=inn}
 

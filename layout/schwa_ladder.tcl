@@ -12,7 +12,7 @@ set table {
     MNS  sg13_lv_nmos 4     0.13
     MPI  sg13_lv_pmos 0.3   0.13
     MNI  sg13_lv_nmos 0.15  0.13
-    CL   cap_cmim     17.75 17.75
+    CL   cap_cmim     18    18
 }
 foreach {group model w l} $table {
     set size($group) [list $model $w $l]

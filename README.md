@@ -2,7 +2,7 @@
 
 Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws under 6 uW. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
 
-A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.48 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
+A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
 
 ```
            sin --[TG]--+                                 vdd    ibias (1 uA in)
@@ -15,7 +15,7 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
     |            +------------+  |
     |  Kelvin taps     ^ bias    |   rhigh ladder: out - n8 - n4 - n2 - n1 - vcm (foot)
     +--[TG t1..t16]----+---------+
-    +--[Clead 0.48pF]--+---------+   lead capacitor out to inn
+    +--[Clead 0.49pF]--+---------+   lead capacitor out to inn
     +--[TG cal]-- vcm  |         +--> comparator (StrongARM + SR latch): out against vcm --> dec
                  +-----+------+
                  | bias       |  wide-swing cascode mirror, power-down on en

@@ -231,6 +231,15 @@ The same capacitance also loads tail, and it cost margin with the ADC switch ope
 
 The pair is now 2 x 4.8/3 a side (29 um2). Its W/L is unchanged, so gm1, the trim step and the upper common-mode limit stay put, while the capacitance on inp falls to about a third. The pair's flicker noise rises with the smaller area. The trim absorbs the larger untrimmed offset, because the pair's share of the pre-trim sigma (0.36 mV in all) grows by a factor of 1.75 at most, against a span of 12 mV. To stop the return at source resistances near 1 MOhm as well, inp now carries an 18 um cap_cmim (0.49 pF) to vss, which divides what tail returns by about five. Its input pole is 0.27 MHz with 1 MOhm and 2.7 MHz with 100 kOhm.
 
+The cost is flicker noise of the pair. Input noise at 10 kHz and gain 16 (`signoff sim signoff/schwa.toml noise --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2`, extracted core and ladder, before on commit b81fb5d):
+
+| Input noise (nV/rtHz) | tt | slow_cold | slow_hot | fast_hot | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| Before | 140.1 | 125.3 | 164.3 | 155.4 | 162.9 |
+| After | 148.4 | 132.8 | 173.6 | 163.8 | 171.0 |
+
+The noise stretch row was already missed at the three hot corners and stays on the pending list. The signal range at gain 1 is unchanged (0.139 V to 0.806 V at tt, 0.111 V to 0.618 V at slow_cold, signal_range testbench), and so is the trim (span 12.84 mV and step 0.408 mV at slow_cold, 12.45 mV at the worst of 20 seeds).
+
 ## Loop over the ibias range
 
 ibias sets every current in the core. At 0.90 uA the GBW at slow_hot was 0.966 MHz, and at 1.10 uA the gain margin at slow_cold with the ADC switch open was 9.61 dB. Rz traded the phase margin at fast_hot against that gain margin, and Cc traded the phase margin against the GBW. The smaller pair gave margin back at both ends (table above), and we spent it on both. Cc is now 17.5 um square (0.46 pF) in place of 18.5 um, which lifts the GBW by about 12%, and Rz is 400 squares (two 0.5/100 bars of rppd) in place of 320, which moves its zero down and buys about 2 degrees at fast_hot. No current was added, and gm2 is unchanged.
@@ -247,6 +256,16 @@ ibias sets every current in the core. At 0.90 uA the GBW at slow_hot was 0.966 M
 | GM at gain 1, switch open (slow_cold) | 10.7 dB | 15.1 dB |
 
 The figures come from `signoff sim signoff/schwa.toml loop --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2` on the extracted core and ladder, before on commit b81fb5d with the new rows added, after on the commit that carries this note. The own rows phase_margin_source, phase_margin_source_1meg (stretch), gbw_ibias, phase_margin_ibias and gain_margin_ibias hold them.
+
+## Acquisition at gain 16 after the loop was rebalanced
+
+With the new Cc and Rz, the acquisition of the discharged hold capacitor at gain 16 took 34.8 us at slow_cold (sampling testbench), against 28.2 us before. The slow mode of the tap resistance and the lead capacitor is sensitive to both sizes, as the sweeps above show. With the old Cc and Rz restored in a copy of the extracted deck it was 28.4 us, and with the input capacitor removed 34.8 us, so the compensation moved it. We swept the lead capacitor on copies of the same deck (slow_cold, gain 16):
+
+| Lead capacitor | 17.5 um | 17.75 um | 18.0 um | 18.25 um | 18.5 um |
+|---|---|---|---|---|---|
+| Acquisition | 35.5 us | 34.8 us | 28.4 us | 29.0 us | 29.7 us |
+
+The lead capacitor is now 18 um square (0.49 pF), in the ladder's schematic and its drawing.
 
 ## Input capacitor shorted ld2 in the drawn core
 
