@@ -267,6 +267,15 @@ With the new Cc and Rz, the acquisition of the discharged hold capacitor at gain
 
 The lead capacitor is now 18 um square (0.49 pF), in the ladder's schematic and its drawing.
 
+With the ladder redrawn, `signoff sim signoff/schwa.toml sampling --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2` gives at gain 16:
+
+| Acquisition at gain 16 | tt | slow_cold | slow_hot | fast_hot | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| Before (lead capacitor 17.75 um, old Cc and Rz) | 20.3 us | 28.2 us | 24.9 us | not recorded | 25.0 us |
+| After (18 um, new Cc and Rz) | 20.4 us | 28.4 us | 25.2 us | 15.1 us | 25.1 us |
+
+The figures before are from the CI run on commit 350619d. Gain 1 takes 1.2 us to 2.1 us. The stretch row stays missed at slow_cold and fast_hot_slow_passives, and slow_hot now misses it by 0.18 us as well, so the row stays on the pending list.
+
 ## Input capacitor shorted ld2 in the drawn core
 
 The first drawing of the core placed the input capacitor right of Rz, and LVS found ld2 merged with vss. The ld2 track runs on Metal5 from Rz's tap to the pair, and Metal5 is also the MIM's bottom plate, which was on vss. The capacitor now stands left of Rz, where no Metal5 track passes.
