@@ -229,7 +229,7 @@ The same capacitance also loads tail, and it cost margin with the ADC switch ope
 | 2 x 4.2/2.625 | 22 um2 | 61.4 deg | 50.2 deg | 18.3 dB | 177.7 nV/rtHz |
 | 2 x 2.8/1.75 | 10 um2 | 63.6 deg | 56.6 deg | not run | 198.3 nV/rtHz |
 
-The pair is now 2 x 4.8/3 a side (29 um2). Its W/L is unchanged, so gm1, the trim step and the upper common-mode limit stay put, while the capacitance on inp falls to about a third. The pair's flicker noise rises with the smaller area. The trim absorbs the larger untrimmed offset, because the pair's share of the pre-trim sigma (0.36 mV in all) grows by a factor of 1.75 at most, against a span of 12 mV. To stop the return at source resistances near 1 MOhm as well, inp now carries an 18 um cap_cmim (0.49 pF) to vss, which divides what tail returns by about five. Its input pole is 0.27 MHz with 1 MOhm and 2.7 MHz with 100 kOhm.
+The pair is now 2 x 4.8/3 a side (29 um2). Its W/L is unchanged, so gm1, the trim step and the upper common-mode limit stay put, while the capacitance on inp falls to about a third. The trim absorbs the larger untrimmed offset, because the pair's share of the pre-trim sigma (0.36 mV in all) grows by a factor of 1.75 at most, against a span of 12 mV. To stop the return at source resistances near 1 MOhm as well, inp now carries an 18 um cap_cmim (0.49 pF) to vss, which divides what tail returns by about five. Its input pole is 0.27 MHz with 1 MOhm and 2.7 MHz with 100 kOhm.
 
 The cost is flicker noise of the pair. Input noise at 10 kHz and gain 16 (`signoff sim signoff/schwa.toml noise --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2`, extracted core and ladder, before on commit b81fb5d):
 
