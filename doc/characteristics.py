@@ -34,15 +34,26 @@ ROWS = [
     ("gain_margin", "Gain margin, gains 1, 2 and 16, ADC switch closed and open", None),
     ("phase_margin_adc_open", "Phase margin, gains 1, 2 and 16, ADC switch open", None),
     ("bias_cascode_margin", "Bias cascode margin above saturation", None),
+    ("phase_margin_source", "Phase margin, gains 1 and 2, 100 kOhm on sin", None),
+    ("phase_margin_source_1meg", "Phase margin, gain 1, 1 MOhm on sin", None),
+    ("gbw_ibias", "Gain-bandwidth product, ibias 0.9 uA and 1.1 uA", None),
+    ("phase_margin_ibias", "Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA", None),
+    ("gain_margin_ibias", "Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA", None),
+    ("ibias_headroom", "vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA", None),
+    ("bias_cascode_margin_ibias", "Bias cascode margin, ibias 0.9 uA and 1.1 uA", None),
+    ("trim_step_ibias", "Trim step, ibias 0.9 uA and 1.1 uA", None),
+    ("trim_span_ibias", "Trim span, ibias 0.9 uA and 1.1 uA", None),
+    ("drift_after_trim", "Offset drift at the 27 C code, -40 C and 85 C", None),
 ]
 
-# rows over mismatch seeds: row, words
+# rows over mismatch seeds: row, words, corners
 MISMATCH_ROWS = [
-    ("offset_mismatch", "Input offset after calibration"),
-    ("gain_error_mismatch", "Gain error at gain 16, offset taken out"),
-    ("tap_ratio_mismatch", "Larger of the gain-16 and gain-2 tap ratio errors"),
-    ("trim_step_mismatch", "Trim step"),
-    ("trim_span_mismatch", "Trim span each side of mid code"),
+    ("offset_mismatch", "Input offset after calibration", ("tt", "slow_cold")),
+    ("gain_error_mismatch", "Gain error at gain 16, offset taken out", ("tt", "slow_cold")),
+    ("tap_ratio_mismatch", "Larger of the gain-16 and gain-2 tap ratio errors", ("tt", "slow_cold")),
+    ("trim_step_mismatch", "Trim step", ("tt", "slow_cold")),
+    ("trim_span_mismatch", "Trim span each side of mid code", ("tt", "slow_cold")),
+    ("drift_after_trim_mismatch", "Offset drift at the 27 C code, -40 C and 85 C", ("tt",)),
 ]
 
 
@@ -78,8 +89,8 @@ def characteristics(values):
 
 def mismatch(values):
     lines = ["| Characteristic | Corner | Min | Max | Seeds | Unit |", "|---|---|---|---|---|---|"]
-    for row, words in MISMATCH_ROWS:
-        for corner in ("tt", "slow_cold"):
+    for row, words, corners in MISMATCH_ROWS:
+        for corner in corners:
             entries = [e for e in values.get(row, []) if "sample" in e["where"] and corner_of(e["where"]) == corner]
             if not entries:
                 lines.append(f"| {words} | {corner} | not run | | | |")

@@ -21,3 +21,7 @@ Rpcas pcas vss 1meg
 .subckt schwa_adc_load in vdd vss closed=1
 Rload in vss 100meg
 .ends
+
+.subckt schwa_ibias_source vdd ibias
+Isource vdd ibias {ibias}
+.ends
