@@ -1,8 +1,8 @@
 import pathlib
-import shutil
-import subprocess
 
 import pytest
+
+from deck import figures_of
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOTAL = 7e6
@@ -11,8 +11,6 @@ PRINTED = ("r_mohm", "tap16_error_pct", "tap2_error_pct", "tap_ratio_error_pct")
 
 def run_bench(tmp_path, tap16_error, tap2_error):
     """The ladder testbench on a stub ladder whose tap ratios are off by known amounts."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     foot = TOTAL / 16 * (1 + tap16_error)
     middle = TOTAL / 2 * (1 + tap2_error) - foot
     top = TOTAL - foot - middle
@@ -22,17 +20,7 @@ def run_bench(tmp_path, tap16_error, tap2_error):
             f".param r_top = {top} r_middle = {middle} r_foot = {foot}",
             (ROOT / "tests" / "cases" / "ladder_stub.spice").read_text(),
             *body]
-    path = tmp_path / "ladder.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() in PRINTED:
-            figures[name.strip()] = float(value)
-    assert set(figures) == set(PRINTED), done.stdout
-    return figures
+    return figures_of(tmp_path, "ladder", deck, PRINTED)
 
 
 @pytest.mark.parametrize("tap16, tap2, worst", [(0.003, -0.005, -0.5), (-0.005, 0.003, -0.5), (0.004, 0.001, 0.4)])

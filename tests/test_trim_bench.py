@@ -1,8 +1,8 @@
 import pathlib
-import shutil
-import subprocess
 
 import pytest
+
+from deck import figures_of
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LSB = 0.4
@@ -13,8 +13,6 @@ PRINTED = ("lsb_mv", "code_kept", "offset_kept_mv", "offset_cold_mv", "offset_ro
 
 def run_bench(tmp_path, offset, cold, hot):
     """The trim testbench on a stub core with a known offset, step and drift."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     title, *body = (ROOT / "bench" / "trim.sp").read_text().splitlines()
     body = [line for line in body if not line.startswith(".include $ROOT")]
     deck = [title,
@@ -23,17 +21,7 @@ def run_bench(tmp_path, offset, cold, hot):
             ".temp 27",
             (ROOT / "tests" / "cases" / "trim_stub.spice").read_text(),
             *body]
-    path = tmp_path / "trim.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() in PRINTED:
-            figures[name.strip()] = float(value)
-    assert set(figures) == set(PRINTED), done.stdout
-    return figures
+    return figures_of(tmp_path, "trim", deck, PRINTED)
 
 
 def nearest_code(offset):
