@@ -427,3 +427,82 @@ commit 350619d.
        substrate capacitance, which the matching fixes.
      - own stretch row acquisition at gain 16: 28.2 us at slow_cold, on the
        pending list
+
+Review of the drawn ladder
+--------------------------
+
+With the core and the ladder drawn, every configuration passed, but only at
+the testbenches' ideal points: sin through 10 kOhm and an exact 1 uA into
+ibias. Copies of the sign-off decks on the extracted cells that change one
+condition (the source resistance on sin, the ibias value, the temperature at
+a fixed trim code, the extracted netlist) broke the margins. Each case is now
+an own row of the whole-circuit configuration, and every testbench feeds
+ibias from a cascoded PMOS source of kit devices. The figures below are from
+the CI run on a clean clone of commit c7b5145.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - G1
+     - Gain 1 with 100 kOhm on sin: 50.7 deg of phase margin at fast_hot
+       and 54.9 deg at tt, and 31.3 deg with 1 MOhm. At gain 1 the tail
+       follows out, and the pair's gate capacitance to the tail (about
+       355 fF on inp, cgs and cgb with the well on tail) returns the loop's
+       signal into inp through the source resistance.
+     - blocks stability in use
+     - The pair is 2 x 4.8/3 a side, the old W/L at a third of the gate
+       area, so gm1, the trim and the common-mode range stay put. An 18 um
+       cap_cmim from inp to vss divides what the tail returns by about five
+       for sources near 1 MOhm. The pair's flicker noise rises by 8 to
+       9 nV/rtHz (noise stretch, already missed).
+     - own rows phase_margin_source (gains 1 and 2, 100 kOhm, every
+       corner): 60.5 deg at worst (fast_hot, gain 1); phase_margin_source_1meg (stretch): 62.6 deg at worst (fast_hot)
+   * - G2
+     - ibias at 0.9 uA: GBW 0.966 MHz at slow_hot. At 1.1 uA: gain margin
+       9.61 dB at slow_cold with the ADC switch open. The ibias pin sat at
+       0.791 V at slow_cold, leaving a microcontroller's cascoded source
+       0.29 V of compliance at 1.08 V.
+     - risks gbw and gain margin in use
+     - The smaller pair gave margin back at both ends, spent on Cc
+       (0.46 pF) and Rz (400 squares). The input's level shift is a PMOS
+       with its gate on vss, so the pin sits one PMOS drop above vss, and
+       wider mirror units and 1 um cascodes hold the bias margins from
+       0.9 uA to 1.1 uA.
+     - own rows gbw_ibias (1.081 MHz at worst, slow_hot, 0.9 uA), phase_margin_ibias (61.8 deg, fast_hot, gain 1, 0.9 uA),
+       gain_margin_ibias (12.96 dB, slow_cold, gain 1, switch open, 1.1 uA), ibias_headroom (0.420 V, slow_cold, 1.1 uA),
+       bias_cascode_margin_ibias (4.33 kT/q, fast_hot, 0.9 uA), trim_step_ibias and
+       trim_span_ibias (step 0.404 mV to 0.479 mV, span at least 12.72 mV), every corner
+   * - G3, F5
+     - Trim code held at the one kept at 27 C, nominal die at tt: offset
+       0.18 mV at -40 C, 0.54 mV at 27 C, 1.05 mV at 85 C. M4's drain sits
+       at the second stage's gate level and M3's at the mirror's diode
+       level, and ld2 - ld1 grew from 47 mV to 89 mV over temperature,
+       because the second stage runs at eight times the mirror's current
+       density and the rhigh drop under M3 falls as it warms.
+     - risks offset in use
+     - M3 and M4 are 0.8/2.5, near the second stage's current density, so
+       ld1 follows ld2 (ld2 - ld1 is -1.4 mV, 10.7 mV and 22.9 mV at -40 C,
+       27 C and 85 C). The datasheet states the drift and a re-enable rule.
+     - own stretch rows drift_after_trim (nominal, tt): 0.178 mV and
+       drift_after_trim_mismatch (20 seeds, tt): 0.453 mV at worst (seed 8)
+   * - G4
+     - The extraction holds one floating net along every rhigh and rppd
+       strip (66 in the ladder, 16 in the core), tied to ground through
+       1e15 Ohm, and the calibration testbench's operating point reached
+       the transient fallback at slow_cold.
+     - degrades (CI time)
+     - The kit's Magic extraction gives every resistor body a node of its
+       own, the kit's generator cell alone included, so no drawing avoids
+       them. Their cost was the sparse solver's fill-in, and the
+       whole-circuit testbenches now use KLU. They start from a supply ramp
+       with en low, so the operating point needs no stepping, and their
+       gain windows are cut to what settling needs.
+     - calibration analysis time at tt: 153.6 s before (hand run), 74.6 s
+       after (hand run) and 90.5 s in the CI run with eight runs at once;
+       no stepping or fallback note in the 45 calibration runs

@@ -25,57 +25,70 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit 350619d (`bash .ci/run` with an empty HOME, 26.8 minutes on 8 cores), which ended green with all three configurations SIGNOFF PASS: the core's and the ladder's (DRC, LVS, extraction, their own rows and a layout fault each) and the main one (every binding row at the five corners, the model and logic rows, the own rows, and three planted faults). The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) and the drawn ladder are simulated from their extracted netlists with wiring capacitance, and the bias and comparator from their schematics, which is why signoff labels the main configuration's rows "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold.
+Every figure below is from the CI run on a clean clone of commit c7b5145 (`bash .ci/run` with an empty HOME, 19.9 minutes on 8 cores), which ended green with all three configurations SIGNOFF PASS: the core's and the ladder's (DRC, LVS, extraction, their own rows and a layout fault each) and the main one (every binding row at the five corners, the model and logic rows, the own rows, and three planted faults). The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) and the drawn ladder are simulated from their extracted netlists with wiring capacitance, and the bias and comparator from their schematics, which is why signoff labels the main configuration's rows "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold. Every testbench feeds ibias from a cascoded PMOS source (see Port conditions).
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
-| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.034 ms (tt 2.020 ms) | slow_cold | calibration |
-| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.69 uW | tt | calibration |
-| Loop gain at gain 1, ladder loading | at least 70 dB | 74.8 dB | fast_hot | loop |
-| Phase margin, gain 1 | at least 55 deg | 56.4 deg | fast_hot | loop |
-| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 74.3 deg (gain 2) | fast_hot | loop |
-| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.057 MHz | slow_hot | loop |
-| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.081 MHz | slow_hot | core_loop |
-| Offset after calibration, nominal die | within 1 mV | 0.138 mV | fast_hot | calibration |
-| Offset after calibration, 20 seeds | within 1 mV | 0.254 mV | slow_cold, seed 7 | calibration |
-| Pre-trim offset, sigma of 20 seeds | reported | 0.36 mV | tt | calibration |
-| Gain error at gain 16 | within 1% | -0.32% | fast_hot | gain |
-| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 164.3 nV/rtHz (missed) | slow_hot | noise |
+| Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.031 ms (tt 2.023 ms) | slow_cold | calibration |
+| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.71 uW | tt | calibration |
+| Loop gain at gain 1, ladder loading | at least 70 dB | 75.2 dB | fast_hot | loop |
+| Phase margin, gain 1 | at least 55 deg | 62.4 deg | fast_hot | loop |
+| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 85.1 deg (gain 2) | fast_hot | loop |
+| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.183 MHz | slow_hot | loop |
+| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.210 MHz | slow_hot | core_loop |
+| Offset after calibration, nominal die | within 1 mV | -0.302 mV | fast_hot_slow_passives | calibration |
+| Offset after calibration, 20 seeds | within 1 mV | -0.192 mV | slow_cold, seed 8 | calibration |
+| Pre-trim offset, sigma of 20 seeds | reported | 0.95 mV | tt | calibration |
+| Gain error at gain 16 | within 1% | -0.31% | fast_hot | gain |
+| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 176.8 nV/rtHz (missed) | slow_hot | noise |
 | Ladder resistance, extracted (main and ladder configurations) | at least 4 MOhm | 4.55 MOhm | fast_hot | ladder |
 | Trim span each side of mid code | at least 12 mV | 12.93 mV | slow_cold | trim |
-| Trim step | 0.3 mV to 0.5 mV | 0.476 mV (tt 0.436) | fast_hot_slow_passives | trim |
+| Trim step | 0.3 mV to 0.5 mV | 0.478 mV (tt 0.436) | fast_hot_slow_passives | trim |
 | Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +7.7% | fast_hot_slow_passives | model |
-| gm2/gm1 at the operating point | at least 10 | 11.51 | slow_cold | model |
+| gm2/gm1 at the operating point | at least 10 | 11.44 | slow_cold | model |
 | RTL testbench failures | 0 | 0 | | rtl |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | rtl |
 | Router, antenna and DRC violations of the logic's flow | 0 | 0 | | flow |
 | Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold) | | flow |
-| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.396 mV to 0.443 mV | tt, slow_cold | trim |
-| Trim span, 20 seeds (own row) | at least 12 mV | 12.45 mV | slow_cold, seed 12 | trim |
-| Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.42% | tt, seed 16 | calibration |
-| Larger of the gain-16 and gain-2 tap ratio errors, 20 seeds, extracted ladder (own row) | within 0.6% | -0.30% | slow_cold, seed 4 | ladder |
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V (own row) | at least 55 deg | 56.3 deg | fast_hot, 0.6 V | loop |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V (own row) | at least 55 deg | 72.1 deg | fast_hot, 0.15 V | loop |
-| Gain margin, gains 1, 2 and 16, ADC switch closed and open (own row) | at least 10 dB | 10.7 dB | slow_cold, gain 1, open | loop |
-| Phase margin, gains 1, 2 and 16, ADC switch open (own row) | at least 55 deg | 74.2 deg | fast_hot, gain 1 | loop |
-| Bias block's smallest margin above saturation (own row) | at least 4 kT/q | 4.18 kT/q | fast_hot | bias |
+| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.397 mV to 0.446 mV | tt, slow_cold | trim |
+| Trim span, 20 seeds (own row) | at least 12 mV | 12.50 mV | slow_cold, seed 1 | trim |
+| Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.51% | tt, seed 16 | calibration |
+| Larger of the gain-16 and gain-2 tap ratio errors, 20 seeds, extracted ladder (own row) | within 0.6% | +0.40% | tt, seed 15 | ladder |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V (own row) | at least 55 deg | 62.2 deg | fast_hot, 0.6 V | loop |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V (own row) | at least 55 deg | 82.0 deg | fast_hot, 0.15 V | loop |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open (own row) | at least 10 dB | 14.4 dB | slow_cold, gain 1, open | loop |
+| Phase margin, gains 1, 2 and 16, ADC switch open (own row) | at least 55 deg | 83.9 deg | fast_hot, gain 1 | loop |
+| Phase margin, gains 1 and 2, 100 kOhm on sin (own row) | at least 55 deg | 60.5 deg | fast_hot, gain 1 | loop |
+| Phase margin, gain 1, 1 MOhm on sin (own stretch row) | at least 55 deg | 62.6 deg | fast_hot | loop |
+| GBW, ibias 0.9 uA and 1.1 uA (own row) | at least 1 MHz | 1.081 MHz | slow_hot, 0.9 uA | loop |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA (own row) | at least 55 deg | 61.8 deg | fast_hot, gain 1, 0.9 uA | loop |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA (own row) | at least 10 dB | 12.96 dB | slow_cold, gain 1, open, 1.1 uA | loop |
+| Bias block's smallest margin above saturation (own row) | at least 4 kT/q | 4.66 kT/q | fast_hot | bias |
+| The same, ibias 0.9 uA and 1.1 uA (own row) | at least 4 kT/q | 4.33 kT/q | fast_hot, 0.9 uA | bias |
+| vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA (own row) | at least 0.4 V | 0.420 V | slow_cold, 1.1 uA | bias |
+| Trim step, ibias 0.9 uA and 1.1 uA (own row) | 0.3 mV to 0.5 mV | 0.404 mV to 0.479 mV | slow_cold, fast_hot_slow_passives | trim |
+| Trim span, ibias 0.9 uA and 1.1 uA (own row) | at least 12 mV | 12.72 mV | slow_cold, 0.9 uA | trim |
 | Gains not delivered at their code (own row) | 0 | 0 | every corner | calibration |
-| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | 0.227 mV | fast_hot, +10 mV | calibration_range |
-| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | 0.138 mV | fast_hot | startup |
-| Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.6 us | slow_cold | overload |
-| Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 28.2 us (missed, gain 16) | slow_cold | sampling |
-| Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.143 V | tt, gain 16 | signal_range |
-| vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.462 V (missed, gain 1) | slow_cold | signal_range |
+| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | -0.301 mV | fast_hot_slow_passives, -10 mV | calibration_range |
+| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | -0.302 mV | fast_hot_slow_passives | startup |
+| Offset drift at the 27 C code, to -40 C and to 85 C (own stretch row) | at most 0.5 mV | 0.178 mV | tt, nominal | trim |
+| The same, 20 seeds (own stretch row) | at most 0.5 mV | 0.453 mV | tt, seed 8 | trim |
+| Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.3 us | slow_cold | overload |
+| Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 28.4 us (missed, gain 16) | slow_cold | sampling |
+| Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.142 V | tt, gain 16 | signal_range |
+| vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.452 V (missed, gain 1) | slow_cold | signal_range |
 
 Three stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 164.3 nV/rtHz at slow_hot, 162.9 at fast_hot_slow_passives and 155.4 at fast_hot (140.1 at tt). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm.
-- At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.39 V at tt and 0.46 V at slow_cold.
-- Acquisition at gain 16 takes 28.2 us at slow_cold and 25.004 us at fast_hot_slow_passives, both over the 25 us goal, and 24.9 us at slow_hot. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes on the schematic and on the extracted ladder, and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"). It was 22.2 us before the ladder was rebuilt.
+- Input noise at gain 16 is 176.8 nV/rtHz at slow_hot, 173.3 at fast_hot_slow_passives, 168.5 at fast_hot and 151.0 at tt (133.9 at slow_cold). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm. The pair cut to a third of its gate area for the margin with a high-impedance source and the smaller mirror that holds the drift after trim added flicker noise (from 164.3 nV/rtHz at slow_hot before).
+- At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.38 V at tt and 0.45 V at slow_cold.
+- Acquisition at gain 16 takes 28.4 us at slow_cold, 25.25 us at slow_hot and 25.12 us at fast_hot_slow_passives, over the 25 us goal. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"), and over 5 sizes again after the loop was rebalanced ("Acquisition at gain 16 after the loop was rebalanced"). It was 22.2 us before the ladder was rebuilt.
 
-The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 5.9% to 7.7% above the transistors, and its noise within 3 nV/rtHz of .noise at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
+The offset after calibration on the nominal die is largest at fast_hot_slow_passives (-0.30 mV), beyond the half step of 0.24 mV that the rounding leaves, with a pre-trim sigma of 0.95 mV over the 20 seeds at tt, against 0.36 mV before the pair and the mirror were made smaller.
 
-One calibration run at tt took 169 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`). At tt the search settled on code 33. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
+The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 6.1% to 7.7% above the transistors at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
+
+One calibration run at tt took 90.5 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`), and the 45 calibration runs 75 s to 92 s each. At tt the search settled on code 32. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
 
@@ -85,14 +98,14 @@ The signal range is the output span over which the incremental gain stays within
 
 | Gain | tt | slow_cold |
 |---|---|---|
-| 1 | 0.138 V to 0.806 V | 0.111 V to 0.618 V |
-| 2 | 0.078 V to 1.147 V | 0.056 V to 0.837 V |
-| 4 | 0.097 V to 1.100 V | 0.068 V to 1.023 V |
-| 16 | 0.143 V to 1.051 V | 0.105 V to 0.967 V |
+| 1 | 0.129 V to 0.817 V | 0.117 V to 0.628 V |
+| 2 | 0.078 V to 1.146 V | 0.056 V to 0.857 V |
+| 4 | 0.097 V to 1.101 V | 0.069 V to 1.021 V |
+| 16 | 0.142 V to 1.052 V | 0.106 V to 0.966 V |
 
-At gains 2 to 16 the output stage sets the range, which runs from under 0.15 V to above vdd - 0.3 V at both corners. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold.
+At gains 2 to 16 the output stage sets the range, which runs from under 0.15 V to above vdd - 0.3 V at both corners. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.82 V at tt and 0.63 V at slow_cold.
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 30.5 us at tt and at most 41.6 us at every corner (overload testbench, trim held at mid code, same CI run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 29.9 us at tt and at most 41.3 us at every corner (overload testbench, trim held at mid code, same CI run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
 
 ### Mismatch draws outside CI
 
@@ -108,7 +121,13 @@ The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,894 um2 in 
 
 ![schwa_ladder layout](doc/schwa_ladder_layout.png)
 
-Magic extracts the body of every rhigh strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. These nodes slow transient runs without moving their figures. At tt, one calibration run took 135 s of analysis with the extracted ladder against 92 s with its schematic on commit 8f56f49 (`signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1`, and the same with a copy of the configuration that lacks the ladder's `layout` key). The sampling testbench at gain 16 (`signoff sim signoff/schwa.toml sampling --corner tt --at gain=16`) took 77 s against 36 s of wall time. Its deck rerun in ngspice with the 128 capacitors between body nodes and other nets deleted took 35 s, and the acquisition time moved from 20.522 us to 20.516 us.
+### Resistor bodies in the extraction and run time
+
+Magic extracts the body of every rhigh and rppd strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. The kit's resistor models already count that capacitance at their terminals, so these nodes carry nothing. No way of drawing avoids them: the kit's own Magic generator cell for rhigh or rppd, extracted alone with the kit's rules, gives the same body node (marked FLOATING by ext2spice), because those rules give the resistor layers a capacitance of their own. There is one such node a strip, 66 in the ladder and 16 in the core.
+
+Their cost lay in the linear solver, not in the time step. The calibration testbench at tt took 16,245 time points and about 46,000 iterations with the body nodes and in a copy of its extracted netlist without them, but Sparse 1.3 left 17,633 fill-ins against 3,580 and spent 67 s against 9 s factoring, 170 s against 90 s of analysis in all (hand runs of the run folder of `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` on commit b81fb5d, with `rusage all`, the two runs side by side). With KLU and the body nodes in place the same deck took 74 s and gave the same offset to 0.1 uV. The three whole-circuit testbenches (calibration, calibration_range and startup) now select KLU. They also start from a supply ramp with en low, the order the pins ask for, so every node starts at zero and the operating point needs no gmin or source stepping. With the supply already up, the powered-down circuit had needed gmin stepping at every corner and ngspice's transient fallback at slow_cold (operating-point runs of the old deck at the five corners and at seeds 3 and 7 of slow_cold, where the fallback itself failed in an operating-point run alone). More Newton iterations, a smaller pivot tolerance and KLU each left some slow_cold seeds on the fallback. Their gain windows are 60 us (gains 1 to 8) and the run ends at 2.49 ms, against 100 us and 2.8 ms before.
+
+One calibration run at tt took 153.6 s of analysis with the deck of commit b81fb5d and 74.6 s with the new deck (both hand runs on this machine beside other work), and 90.5 s in the CI run above. All 45 calibration runs of a whole `signoff sim` at the five corners and 40 seeds took 74 s to 94 s each, with no stepping or fallback note.
 
 ## Set-up
 
@@ -128,9 +147,9 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
-| sin | input | sensor input, from a source resistance of up to 100 kOhm at every gain (the loop keeps its margins up to 1 MOhm at gain 1) |
+| sin | input | sensor input |
 | vcm | input | 0.4 V common mode and the ladder's foot, from a source under 500 Ohm |
-| ibias | input | 1 uA flowing into the pin |
+| ibias | input | 1 uA nominal flowing into the pin |
 | en | input | enable; low powers everything down and clears the trim. en must stay low until vdd is in range (1.08 V to 1.32 V) |
 | clk | input | 100 kHz calibration clock |
 | gain2, gain1, gain0 | input | codes 0 to 4 select gains 1, 2, 4, 8 and 16; codes 5 to 7 select 16 |
@@ -138,6 +157,23 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | done | output | high once the trim is set and the amplifier is in closed loop |
 
 At gains 2 to 16 the output spans 0.15 V to vdd - 0.3 V or more, so at gain 16 the input range is vcm - 15 mV to vcm + 23 mV at 1.08 V. At gain 1 the pair's common-mode range stops the output near 0.62 V at slow_cold (see Results).
+
+### Port conditions
+
+The amplifier holds every row of the Results under these conditions of use, which the testbenches apply:
+
+| Port | Condition | Testbench and row |
+|---|---|---|
+| sin | source resistance up to 100 kOhm at every gain; at gain 1 the loop keeps 55 deg of phase margin up to 1 MOhm | loop, phase_margin_source (60.5 deg at worst) and phase_margin_source_1meg (62.6 deg at worst) |
+| ibias | 0.9 uA to 1.1 uA into the pin from an untrimmed source, such as a cascoded PMOS mirror; the pin sits at 0.55 V to 0.66 V, at least 0.42 V below vdd | bias, ibias_headroom; loop and trim rows at 0.9 uA and 1.1 uA |
+| vcm | source resistance under 500 Ohm, because the ladder's foot current flows through it (200 Ohm in the testbenches) | gain |
+| en | low while vdd ramps into range | calibration and startup, both of which ramp vdd with en low |
+
+Every testbench feeds ibias from bench/ibias_source.inc, a 1:1 cascoded PMOS mirror of kit devices whose reference legs hang on their own copy of vdd, so the power figures count the current the pin takes and nothing of the source's own.
+
+### Drift after trim
+
+The trim code is held while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.45 mV over the 20 mismatch seeds on the way to -40 C or 85 C (trim testbench, own stretch rows drift_after_trim and drift_after_trim_mismatch). The systematic part came from the mirror's drain levels (Design failures, "Offset drift after trim from the mirror's drain levels"). A part whose temperature has changed by more than 25 C since its last calibration should be re-enabled, to keep the offset within 0.5 mV.
 
 The startup testbench runs clk during the supply ramp, because the co-simulated logic sees no falling en and takes its reset from a clk edge while en is low.
 
@@ -178,4 +214,4 @@ Supply current by branch at tt, from the operating point that the gain testbench
 | Half-step unit (to vdd while follow is low) | 1.16 nA |
 | Total from vdd, from the calibration testbench | 4.76 uA, 5.71 uW |
 
-Since that run the bias has gained a 0.05 uA leg (MP3 into MB) that sets its NMOS cascode gates, and the calibration testbench of the CI run above reads 5.67 uW to 5.69 uW over the five gains at tt. The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).
+Since that run the bias has gained a 0.05 uA leg (MP3 into MB) that sets its NMOS cascode gates and a PMOS level shift at its input, and the pair, the mirror and the compensation have been resized (Design failures), and the calibration testbench of the CI run above reads 5.69 uW to 5.71 uW over the five gains at tt. The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).

@@ -1,8 +1,8 @@
 # Schwa self-calibrating programmable-gain amplifier
 
-Schwa is a programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws 5.7 uW at the typical corner. Each time the part is enabled, an on-chip successive-approximation search trims the op-amp's input offset with a 6-bit current DAC in 2.0 ms, leaving an offset within 0.25 mV at every corner and over mismatch.
+Schwa is a programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws 5.7 uW at the typical corner. Each time the part is enabled, an on-chip successive-approximation search trims the op-amp's input offset with a 6-bit current DAC in 2.0 ms, leaving an offset within 0.31 mV at every corner and over mismatch.
 
-The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhigh feedback ladder whose Kelvin taps set the gain. A 0.48 pF lead capacitor keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed fraction of vcm and holds over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer (schwa_cal) is synthesisable SystemVerilog.
+The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhigh feedback ladder whose Kelvin taps set the gain. A 0.49 pF lead capacitor keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed fraction of vcm and holds over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer (schwa_cal) is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -33,9 +33,9 @@ The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback l
 |---|---|---|---|
 | vdd | supply | positive supply | 1.08 V to 1.32 V |
 | vss | supply | ground | |
-| sin | analog input | sensor input | within the input range of the selected gain (see Signal range); characterised from a 10 kOhm source |
+| sin | analog input | sensor input | within the input range of the selected gain (see Signal range); source resistance up to 100 kOhm at every gain, and up to 1 MOhm at gain 1 |
 | vcm | analog input | 0.4 V common mode, the ladder's foot and the comparator's reference | source resistance under 500 Ohm, because the ladder's foot current flows through it (characterised with 200 Ohm); the replica's divider draws about 91 nA while en is high |
-| ibias | analog input | bias current, 1 uA flowing into the pin | the pin keeps sinking the 1 uA while en is low |
+| ibias | analog input | bias current, 1 uA nominal flowing into the pin | 0.9 uA to 1.1 uA from an untrimmed source; the pin sits at 0.55 V to 0.66 V, at least 0.42 V below vdd; it keeps sinking the current while en is low |
 | en | digital input | enable, active high | must stay low until vdd is in range; low clears the trim and powers the amplifier down; its release is synchronised to clk |
 | clk | digital input | calibration clock | 100 kHz |
 | gain2, gain1, gain0 | digital input | gain code | codes 0 to 4 select gains 1, 2, 4, 8 and 16, codes 5 to 7 select 16; read only after done |
@@ -50,58 +50,70 @@ The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback l
 | Temperature | -40 | 27 | 85 | C |
 | vcm | | 0.4 | | V |
 | vcm source resistance | | 200 | 500 | Ohm |
-| Bias current into ibias | | 1.0 | | uA |
+| Bias current into ibias | 0.9 | 1.0 | 1.1 | uA |
+| sin source resistance | | 10 | 100 | kOhm |
 | clk frequency | | 100 | | kHz |
 | Load on out | | 2 pF behind a switch | | |
 
 ## Characteristics
 
-Every figure below is from the CI run on a clean clone of commit 350619d (`bash .ci/run` with an empty HOME, 26.8 minutes on 8 cores), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) and the drawn ladder extracted with their wiring capacitance, and the bias and comparator simulated from their schematics. Min and max are over the corners and, where a row has them, its signal levels, gains and ADC switch states. Typ is the tt value. The tables were typed out by doc/characteristics.py from that run's values.csv.
+Every figure below is from the CI run on a clean clone of commit c7b5145 (`bash .ci/run` with an empty HOME, 19.9 minutes on 8 cores), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) and the drawn ladder extracted with their wiring capacitance, and the bias and comparator simulated from their schematics. Min and max are over the corners and, where a row has them, its signal levels, gains and ADC switch states. Typ is the tt value. The tables were typed out by doc/characteristics.py from that run's values.csv.
 
 | Characteristic | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Supply power, every gain | 5.671 | 5.671 to 5.687 | 5.687 | uW |
-| Calibration done and out within 0.1% at gain 16, from en | 2.011 | 2.02 | 2.034 | ms |
-| Open-loop DC gain, ladder loading | 74.77 | 82.54 | 90.74 | dB |
-| Gain-bandwidth product, abs(T) f at 100 kHz | 1.057 | 1.384 | 1.545 | MHz |
-| Phase margin, gain 1 | 56.41 | 61.44 | 66.89 | deg |
-| Phase margin, gain 2 | 74.26 | 93.58 | 94.91 | deg |
-| Phase margin, gain 16 | 98.37 | 127.7 | 133.2 | deg |
-| Gain error, gain 16 | -0.3246 | -0.164 | -0.08308 | % |
-| Input offset after calibration, nominal die | -0.07458 | 0.09844 | 0.1382 | mV |
-| Input noise at 10 kHz, gain 16 (.noise estimate) | 125.3 | 140.1 | 164.3 | nV/rtHz |
+| Supply power, every gain | 5.694 | 5.694 to 5.711 | 5.711 | uW |
+| Calibration done and out within 0.1% at gain 16, from en | 2.009 | 2.023 | 2.031 | ms |
+| Open-loop DC gain, ladder loading | 75.17 | 82.61 | 90.31 | dB |
+| Gain-bandwidth product, abs(T) f at 100 kHz | 1.183 | 1.55 | 1.732 | MHz |
+| Phase margin, gain 1 | 62.36 | 68.38 | 75.53 | deg |
+| Phase margin, gain 2 | 85.12 | 98.59 | 98.59 | deg |
+| Phase margin, gain 16 | 104.4 | 121.6 | 125.8 | deg |
+| Gain error, gain 16 | -0.307 | -0.1509 | -0.06632 | % |
+| Input offset after calibration, nominal die | -0.3015 | -0.09277 | 0.0787 | mV |
+| Input noise at 10 kHz, gain 16 (.noise estimate) | 133.9 | 151 | 176.8 | nV/rtHz |
 | Feedback ladder resistance | 4.549 | 6.939 | 10.09 | MOhm |
-| Trim step, referred to the input | 0.4106 | 0.4355 | 0.4763 | mV |
-| Trim span each side of mid code | 12.93 | 13.7 | 14.98 | mV |
-| Offset after calibration, 10 mV injected | -0.2272 | 0.07634 to 0.1215 | 0.1511 | mV |
-| Offset after calibration from a supply ramp | -0.07458 | 0.09844 | 0.1382 | mV |
-| Overload recovery to 0.1%, gain 16 | 24.35 | 30.48 | 41.59 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.824 | 1.998 | 2.397 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 16 | 15.05 | 20.33 | 28.19 | us |
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 56.28 | 61.34 to 63.28 | 67.19 | deg |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V | 72.06 | 92.63 to 93.62 | 97.06 | deg |
-| Gain margin, gains 1, 2 and 16, ADC switch closed and open | 10.73 | 14.59 to 25.52 | 29.43 | dB |
-| Phase margin, gains 1, 2 and 16, ADC switch open | 74.19 | 80.35 to 133.4 | 135.5 | deg |
-| Bias cascode margin above saturation | 4.18 | 5.063 | 6.126 | kT/q |
+| Trim step, referred to the input | 0.4106 | 0.4369 | 0.4782 | mV |
+| Trim span each side of mid code | 12.93 | 13.76 | 15.06 | mV |
+| Offset after calibration, 10 mV injected | -0.301 | -0.1002 to -0.08721 | -0.07398 | mV |
+| Offset after calibration from a supply ramp | -0.3015 | -0.09277 | 0.0787 | mV |
+| Overload recovery to 0.1%, gain 16 | 22.38 | 29.94 | 41.26 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.015 | 1.015 | 1.478 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 16 | 15.08 | 20.49 | 28.43 | us |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 62.23 | 68.38 to 69.87 | 75.77 | deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 82.04 | 98.48 to 99.27 | 99.27 | deg |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open | 14.41 | 18.8 to 30.49 | 37.52 | dB |
+| Phase margin, gains 1, 2 and 16, ADC switch open | 83.89 | 91.48 to 130.5 | 133.8 | deg |
+| Bias cascode margin above saturation | 4.657 | 5.158 | 5.645 | kT/q |
+| Phase margin, gains 1 and 2, 100 kOhm on sin | 60.53 | 66.47 to 97.61 | 97.61 | deg |
+| Phase margin, gain 1, 1 MOhm on sin | 62.63 | 68.75 | 75.97 | deg |
+| Gain-bandwidth product, ibias 0.9 uA and 1.1 uA | 1.081 | 1.418 to 1.678 | 1.87 | MHz |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 61.79 | 67.55 to 125.7 | 130.9 | deg |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 12.96 | 17.36 to 31.8 | 39.21 | dB |
+| vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA | 0.4204 | 0.5781 to 0.5958 | 0.7697 | V |
+| Bias cascode margin, ibias 0.9 uA and 1.1 uA | 4.327 | 4.837 to 5.461 | 5.975 | kT/q |
+| Trim step, ibias 0.9 uA and 1.1 uA | 0.4038 | 0.4326 to 0.4408 | 0.4789 | mV |
+| Trim span, ibias 0.9 uA and 1.1 uA | 12.72 | 13.63 to 13.88 | 15.08 | mV |
+| Offset drift at the 27 C code, -40 C and 85 C | 0.1778 | 0.1778 | 0.1778 | mV |
 
-Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The pre-trim offset sigma of the 20 mismatch seeds is 0.359 mV at tt and 0.319 mV at slow_cold. The rows over those seeds, each simulated at tt and slow_cold:
+Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The pre-trim offset sigma of the 20 mismatch seeds is 0.955 mV at tt and 0.744 mV at slow_cold. The rows over those seeds, each simulated at tt and slow_cold:
 
 | Characteristic | Corner | Min | Max | Seeds | Unit |
 |---|---|---|---|---|---|
-| Input offset after calibration | tt | -0.1542 | 0.218 | 20 | mV |
-| Input offset after calibration | slow_cold | -0.1684 | 0.2543 | 20 | mV |
-| Gain error at gain 16, offset taken out | tt | -0.4184 | -0.009796 | 20 | % |
-| Gain error at gain 16, offset taken out | slow_cold | -0.3037 | 0.1073 | 20 | % |
-| Larger of the gain-16 and gain-2 tap ratio errors | tt | -0.2934 | 0.253 | 20 | % |
-| Larger of the gain-16 and gain-2 tap ratio errors | slow_cold | -0.2957 | 0.2508 | 20 | % |
-| Trim step | tt | 0.4229 | 0.4431 | 20 | mV |
-| Trim step | slow_cold | 0.3956 | 0.4191 | 20 | mV |
-| Trim span each side of mid code | tt | 13.3 | 13.94 | 20 | mV |
-| Trim span each side of mid code | slow_cold | 12.45 | 13.19 | 20 | mV |
+| Input offset after calibration | tt | -0.1911 | 0.1783 | 20 | mV |
+| Input offset after calibration | slow_cold | -0.192 | 0.1846 | 20 | mV |
+| Gain error at gain 16, offset taken out | tt | -0.5089 | 0.07813 | 20 | % |
+| Gain error at gain 16, offset taken out | slow_cold | -0.4223 | 0.1632 | 20 | % |
+| Larger of the gain-16 and gain-2 tap ratio errors | tt | -0.1994 | 0.3983 | 20 | % |
+| Larger of the gain-16 and gain-2 tap ratio errors | slow_cold | -0.2017 | 0.3961 | 20 | % |
+| Trim step | tt | 0.4242 | 0.4456 | 20 | mV |
+| Trim step | slow_cold | 0.3972 | 0.4203 | 20 | mV |
+| Trim span each side of mid code | tt | 13.34 | 14.04 | 20 | mV |
+| Trim span each side of mid code | slow_cold | 12.5 | 13.23 | 20 | mV |
+| Offset drift at the 27 C code, -40 C and 85 C | tt | 0.0602 | 0.4529 | 20 | mV |
 
-The gain error over mismatch is read from the calibration testbench, as out at gain 16 with sin at vcm + 20 mV less 16 times the offset, over 320 mV. The tap ratio errors come from the ladder testbench on the extracted ladder, where the gain-16 tap's sigma is 0.14% over the 20 seeds at each corner.
+The gain error over mismatch is read from the calibration testbench, as out at gain 16 with sin at vcm + 20 mV less 16 times the offset, over 320 mV. The tap ratio errors come from the ladder testbench on the extracted ladder, where the gain-16 tap's sigma is 0.15% over the 20 seeds at each corner.
 
-Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (164.3), fast_hot_slow_passives (162.9) and fast_hot (155.4). The pair's thermal noise and the ladder's tap resistance are the largest terms (109 nV/rtHz and 99 nV/rtHz at slow_hot, from the model), and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves.
+Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (176.8), fast_hot_slow_passives (173.3), fast_hot (168.5) and tt (151.0). The pair's thermal noise and the ladder's tap resistance are the largest terms, and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves. The pair's gate area, cut to a third for the loop's margin with a high-impedance source, and the smaller mirror that holds the drift after trim add flicker noise (164.3 nV/rtHz at slow_hot before both).
 
 ## Model against transistors
 
@@ -109,13 +121,13 @@ A Python model (model/schwa_model.py) reads gm, gds, gmb, the drain current and 
 
 | Corner | GBW model / transistors (MHz) | Error (%) | gm2/gm1 | A0 model / transistors (dB) | PM model / transistors (deg) | Gain error, gain 16 (%) | Noise (nV/rtHz) | Trim step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.469 / 1.384 | 6.2 | 11.66 | 84.2 / 82.5 | 66.7 / 61.4 | -0.099 | 140.0 | 0.436 |
-| slow_cold | 1.636 / 1.545 | 5.9 | 11.51 | 93.0 / 90.7 | 66.4 / 66.9 | -0.036 | 125.1 | 0.408 |
-| slow_hot | 1.129 / 1.057 | 6.8 | 11.76 | 81.1 / 79.6 | 66.9 / 64.0 | -0.141 | 164.7 | 0.453 |
-| fast_hot | 1.392 / 1.293 | 7.7 | 11.53 | 76.3 / 74.8 | 66.4 / 56.4 | -0.243 | 155.9 | 0.476 |
-| fast_hot_slow_passives | 1.140 / 1.058 | 7.7 | 11.53 | 80.1 / 78.1 | 66.4 / 63.7 | -0.158 | 165.9 | 0.476 |
+| tt | 1.653 / 1.550 | 6.6 | 11.60 | 84.3 / 82.6 | 64.6 / 68.4 | -0.098 | 151.4 | 0.434 |
+| slow_cold | 1.838 / 1.732 | 6.1 | 11.44 | 92.5 / 90.3 | 64.2 / 75.5 | -0.038 | 133.9 | 0.405 |
+| slow_hot | 1.268 / 1.183 | 7.2 | 11.71 | 81.4 / 79.9 | 64.8 / 69.9 | -0.136 | 178.1 | 0.452 |
+| fast_hot | 1.573 / 1.461 | 7.7 | 11.47 | 76.8 / 75.2 | 64.3 / 62.4 | -0.231 | 170.3 | 0.474 |
+| fast_hot_slow_passives | 1.288 / 1.196 | 7.7 | 11.47 | 80.0 / 78.0 | 64.3 / 69.4 | -0.160 | 177.2 | 0.475 |
 
-The model's GBW is 6% to 8% above the transistors at every corner, within the 20% that the specification allows, and gm2/gm1 is 11.5 to 11.8. The model's phase margin leaves out the nulling resistor, the mirror's doublet and the lead capacitor, so it differs from the loop by up to 10 degrees (fast_hot). Its gain error leaves out the vcm source's 200 Ohm, which accounts for about -0.05% of the transistors' figure. Its noise lies within 3 nV/rtHz of the .noise figure at every corner.
+The model's GBW is 6% to 8% above the transistors at every corner, within the 20% that the specification allows, and gm2/gm1 is 11.4 to 11.7. The model's phase margin leaves out the nulling resistor, the mirror's doublet, the input capacitor and the lead capacitor, so it differs from the loop by up to 11 degrees (slow_cold). Its gain error leaves out the vcm source's 200 Ohm, which accounts for about -0.05% of the transistors' figure. Its noise lies within 4 nV/rtHz of the .noise figure at every corner.
 
 ## Signal range
 
@@ -123,12 +135,12 @@ The signal range is the output span over which the incremental gain stays within
 
 | Gain | tt | slow_cold | Input range at slow_cold |
 |---|---|---|---|
-| 1 | 0.138 V to 0.806 V | 0.111 V to 0.618 V | 0.111 V to 0.618 V |
-| 2 | 0.078 V to 1.147 V | 0.056 V to 0.837 V | 0.228 V to 0.619 V |
-| 4 | 0.097 V to 1.100 V | 0.068 V to 1.023 V | 0.317 V to 0.556 V |
-| 16 | 0.143 V to 1.051 V | 0.105 V to 0.967 V | 0.382 V to 0.435 V |
+| 1 | 0.129 V to 0.817 V | 0.117 V to 0.628 V | 0.117 V to 0.628 V |
+| 2 | 0.078 V to 1.146 V | 0.056 V to 0.857 V | 0.228 V to 0.629 V |
+| 4 | 0.097 V to 1.101 V | 0.069 V to 1.021 V | 0.317 V to 0.555 V |
+| 16 | 0.142 V to 1.052 V | 0.106 V to 0.966 V | 0.382 V to 0.435 V |
 
-At gains 2 to 16 the output stage sets the range. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.8 V at tt and 0.62 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.394 V at tt, 0.462 V at slow_cold).
+At gains 2 to 16 the output stage sets the range. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.82 V at tt and 0.63 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.383 V at tt, 0.452 V at slow_cold).
 
 ## Calibration
 
@@ -148,16 +160,21 @@ The loop gain is broken at the pair's inverting gate (Middlebrook's double injec
 
 ## Stability over the signal range and with the ADC idle
 
-The loop testbench takes the output's operating point and the ADC switch state as parameters. With the switch open, as between samples, out carries only the switch's own capacitance and the hold plate is discharged. Figures from the same run, every corner:
+The loop testbench takes the output's operating point, the ADC switch state, the source resistance on sin and the bias current as parameters. With the switch open, as between samples, out carries only the switch's own capacitance and the hold plate is discharged. Figures from the same run, every corner:
 
 | Case | Worst | Where | Limit |
 |---|---|---|---|
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 56.3 deg | fast_hot, 0.6 V | at least 55 deg |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V | 72.1 deg | fast_hot, 0.15 V | at least 55 deg |
-| Gain margin, gains 1, 2 and 16, switch closed and open | 10.7 dB | slow_cold, gain 1, open | at least 10 dB |
-| Phase margin, gains 1, 2 and 16, switch open | 74.2 deg | fast_hot, gain 1 | at least 55 deg |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 62.2 deg | fast_hot, 0.6 V | at least 55 deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 82.0 deg | fast_hot, 0.15 V | at least 55 deg |
+| Gain margin, gains 1, 2 and 16, switch closed and open | 14.4 dB | slow_cold, gain 1, open | at least 10 dB |
+| Phase margin, gains 1, 2 and 16, switch open | 83.9 deg | fast_hot, gain 1 | at least 55 deg |
+| Phase margin, gains 1 and 2, 100 kOhm on sin | 60.5 deg | fast_hot, gain 1 | at least 55 deg |
+| Phase margin, gain 1, 1 MOhm on sin (stretch) | 62.6 deg | fast_hot | at least 55 deg |
+| GBW, ibias 0.9 uA and 1.1 uA | 1.081 MHz | slow_hot, 0.9 uA | at least 1 MHz |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 61.8 deg | fast_hot, gain 1, 0.9 uA | at least 55 deg |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 12.96 dB | slow_cold, gain 1, open, 1.1 uA | at least 10 dB |
 
-Above the nulling zero the loop gain flattens near gm1 Rz, which sets the gain margin at slow_cold with the switch open, while the output pole sets the phase margin at fast_hot with the switch closed. Rz (320 squares of rppd) and Cc (0.52 pF) are placed between the two, and both margins sit close to their limits. At gain 16 the loop gain dips to about 0 dB near 100 kHz, where the ladder's substrate capacitance hands the feedback to the lead capacitor, and at the hot corners it crosses 0 dB three times. Every falling crossing keeps at least 132 degrees there.
+Above the nulling zero the loop gain flattens near gm1 Rz, which sets the gain margin at slow_cold with the switch open, while the output pole sets the phase margin at fast_hot with the switch closed. Rz (400 squares of rppd) and Cc (0.46 pF) sit between the two. At gain 1 the tail follows out, and the pair's gate capacitance returns part of the loop's signal into inp through the source resistance, so the pair is kept small (2 x 4.8/3 a side) and an 18 um cap_cmim on inp divides what is left for sources near 1 MOhm.
 
 ## Offset before and after trim
 
@@ -167,19 +184,19 @@ The offset record runs the model 1000 times a corner (`make offset-record`, outs
 
 | Figure | tt, model | tt, 20 seeds | slow_cold, model | slow_cold, 20 seeds |
 |---|---|---|---|---|
-| Pre-trim mean | 0.751 mV | 0.755 mV | 0.281 mV | 0.242 mV |
-| Pre-trim sigma | 0.571 mV | 0.359 mV | 0.443 mV | 0.319 mV |
-| Post-trim sigma | 0.127 mV | 0.097 mV | 0.122 mV | 0.135 mV |
-| Post-trim largest magnitude | 0.290 mV | 0.218 mV | 0.307 mV | 0.254 mV |
+| Pre-trim mean | 0.136 mV | -0.147 mV | -0.101 mV | -0.271 mV |
+| Pre-trim sigma | 1.102 mV | 0.955 mV | 0.852 mV | 0.744 mV |
+| Post-trim sigma | 0.127 mV | 0.127 mV | 0.120 mV | 0.124 mV |
+| Post-trim largest magnitude | 0.277 mV | 0.191 mV | 0.277 mV | 0.192 mV |
 | Outside 1 mV | 0 of 1000 | 0 of 20 | 0 of 1000 | 0 of 20 |
 
-The model's pre-trim sigma is 39% to 59% above the 20 seeds of this run. The same 20 seeds read 0.46 mV at tt before the ladder was drawn, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.03 mV, because the residual is set by the step and the rounding and not by the pre-trim spread.
+The model's pre-trim sigma is 15% above the 20 seeds of this run at both corners, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.01 mV in sigma, because the residual is set by the step and the rounding and not by the pre-trim spread.
 
-The calibration holds its code while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.36 mV over 20 mismatch seeds on the way to -40 C or 85 C (trim testbench on the extracted core, tt), which is at most 6.2 uV/K. Re-enable the part after its temperature has changed by more than 40 C since the last calibration to keep the offset within 0.5 mV.
+The calibration holds its code while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.45 mV over 20 mismatch seeds on the way to -40 C or 85 C (trim testbench on the extracted core, tt), which is at most 7.8 uV/K. Re-enable the part after its temperature has changed by more than 25 C since the last calibration: 25 C moves the offset by at most 0.2 mV, which with the 0.30 mV that calibration leaves at worst keeps it within 0.5 mV.
 
 ## Overload recovery
 
-After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 30.5 us at tt and at most 41.6 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
+After 5 ms at gain 16 with sin at vcm + 100 mV (out at the top rail), sin steps to vcm + 10 mV, and out returns to within 0.1% of its final signal in 29.9 us at tt and at most 41.3 us at every corner (overload testbench, trim held at mid code, same run). Each of the mirror's bypass capacitors (C3 and C4, 0.9 pF of cap_cmim at the kit's 1.5 fF/um2) sits across its degeneration resistor (326 squares of rhigh, 0.44 MOhm at tt), a time constant of 0.4 us from these netlist values. The testbench shows no slower memory of the overload: out enters the 0.1% band within 42 us of the step and stays in it for the remaining 3 ms of the run.
 
 ## Acquisition
 
@@ -187,13 +204,13 @@ The sampling testbench discharges the ADC's 2 pF hold capacitor between samples 
 
 | Corner | Gain 1 | Gain 16 |
 |---|---|---|
-| tt | 2.00 us | 20.3 us |
-| slow_cold | 2.27 us | 28.2 us |
-| slow_hot | 2.40 us | 24.9 us |
-| fast_hot | 1.82 us | 15.1 us |
-| fast_hot_slow_passives | 2.03 us | 25.0 us |
+| tt | 1.01 us | 20.5 us |
+| slow_cold | 1.36 us | 28.4 us |
+| slow_hot | 1.33 us | 25.3 us |
+| fast_hot | 1.15 us | 15.1 us |
+| fast_hot_slow_passives | 1.48 us | 25.1 us |
 
-At gain 1 the time is mostly slewing, because charge sharing pulls out to about 0.06 V and the second stage's 3 uA source then charges the hold capacitor at about 1.25 V/us. At gain 16 the lead capacitor carries most of the output's dip onto inn, and after the loop has settled out recovers in a slow mode set by the tap resistance and the lead capacitor, with a smaller mode of the ladder's distributed substrate capacitance behind it. The ladder's 1.8 pF of substrate capacitance, which its matching needs, makes that mode slower than before the ladder was rebuilt (22.2 us at slow_cold). The 25 us stretch goal is missed at slow_cold (28.2 us) and, by 4 ns, at fast_hot_slow_passives (25.004 us), and met at slow_hot (24.9 us), so at gain 16 the sampling switch should stay closed for 30 us, or the sample rate be held to 16 kSa/s, where the band allows. The lead capacitor was sized for this figure (design notes, "Acquisition at gain 16 after the ladder was rebuilt").
+At gain 1 the time is mostly slewing, because charge sharing pulls out to about 0.06 V and the second stage's 3 uA source then charges the hold capacitor at about 1.25 V/us. At gain 16 the lead capacitor carries most of the output's dip onto inn, and after the loop has settled out recovers in a slow mode set by the tap resistance and the lead capacitor, with a smaller mode of the ladder's distributed substrate capacitance behind it. The ladder's 1.8 pF of substrate capacitance, which its matching needs, makes that mode slower than before the ladder was rebuilt (22.2 us at slow_cold). The 25 us stretch goal is missed at slow_cold (28.4 us), slow_hot (25.3 us) and fast_hot_slow_passives (25.1 us), so at gain 16 the sampling switch should stay closed for 30 us, or the sample rate be held to 16 kSa/s, where the band allows. The lead capacitor was sized for this figure (design notes, "Acquisition at gain 16 after the ladder was rebuilt" and "Acquisition at gain 16 after the loop was rebalanced").
 
 ## Power-down
 
@@ -201,7 +218,7 @@ With en low the bias is off, every tap is open, sin stays on the pair's gate, an
 
 | Pin | With en low |
 |---|---|
-| vdd | 1.000 uA to 1.134 uA in all, of which 1 uA is the current driven into ibias |
+| vdd | 1.001 uA to 1.149 uA in all, of which 1 uA is the current driven into ibias |
 | ibias | still sinks the 1 uA from its source; turn the source off to save it |
 | vcm | no DC current once out has settled, because the replica's divider is cut and out is pulled toward vcm through the ladder |
 | sin | on the pair's gate through the input switch, gate leakage only |
@@ -209,7 +226,7 @@ With en low the bias is off, every tap is open, sin stays on the pair's gate, an
 | clk, gain2 to gain0 | ignored; clk edges while en is low hold the reset state |
 | done | low |
 
-The supply current comes from the startup testbench, which ramps vdd with en low and reads i(vdd) just before en rises (same run, five corners). The calibration testbench, which starts from ngspice's operating point with the supply already up, reads 10.1 uA with en low at slow_hot until en rises, because that operating point converges only through ngspice's transient fallback and leaves a node unsettled, so it is not used here.
+The supply current comes from the startup testbench, which ramps vdd with en low and reads i(vdd) just before en rises (same run, five corners).
 
 ## Logic
 
@@ -227,7 +244,7 @@ A self-checking testbench under Verilator runs 274 searches against a behavioura
 
 ## Layout
 
-The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators, about 130,000 um2, and the ladder by layout/schwa_ladder.tcl, 39,894 um2. Both scripts share the small set of drawing procedures in layout/procs.tcl. The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. DRC is clean and LVS matches in the core's own configuration (same run).
+The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators, about 132,000 um2, and the ladder by layout/schwa_ladder.tcl, 39,941 um2. Both scripts share the small set of drawing procedures in layout/procs.tcl. The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. DRC is clean and LVS matches in the core's own configuration (same run).
 
 ![schwa_core layout](schwa_core_layout.png)
 

@@ -99,3 +99,7 @@ The supply current at tt falls from 4.84 uA to 4.76 uA including the 1 uA bias i
 - The second stage is a self-cascode instead of a single device, to lift ld2 and to raise the output resistance of the stage.
 - The mirror's degeneration resistors are bypassed by 0.9 pF each.
 - Rz is 84 squares of rhigh. A longer Rz helps at fast_hot but costs margin at slow_cold, where rhigh is highest.
+
+## Later changes
+
+The tables above record the second cut. The drawn op-amp has since moved away from it, each step with its note in the design failures: the mirror is 0.8/2.5 with 300 squares of rhigh under each device ("Offset drift after trim from the mirror's drain levels"), the pair is 2 x 4.8/3 a side with an 18 um input capacitor on inp ("Gain-1 margin with a high-impedance source"), and Cc is 0.46 pF with Rz at 400 squares of rppd ("Loop over the ibias range"). The schematics carry the current sizes and the reason for each.
