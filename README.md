@@ -125,7 +125,7 @@ The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,894 um2 in 
 
 Magic extracts the body of every rhigh and rppd strip as a node of its own, which signoff ties to ground through 1e15 Ohm, with the body's capacitance to the substrate and about 0.13 fF to each head. The kit's resistor models already count that capacitance at their terminals, so these nodes carry nothing. No way of drawing avoids them: the kit's own Magic generator cell for rhigh or rppd, extracted alone with the kit's rules, gives the same body node (marked FLOATING by ext2spice), because those rules give the resistor layers a capacitance of their own. There is one such node a strip, 66 in the ladder and 16 in the core.
 
-Their cost lay in the linear solver, not in the time step. The calibration testbench at tt took 16,245 time points and about 46,000 iterations with the body nodes and in a copy of its extracted netlist without them, but Sparse 1.3 left 17,633 fill-ins against 3,580 and spent 67 s against 9 s factoring, 170 s against 90 s of analysis in all (hand runs of the run folder of `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` on commit b81fb5d, with `rusage all`, the two runs side by side). With KLU and the body nodes in place the same deck took 74 s and gave the same offset to 0.1 uV. The three whole-circuit testbenches (calibration, calibration_range and startup) now select KLU. They also start from a supply ramp with en low, the order the pins ask for, so every node starts at zero and the operating point needs no gmin or source stepping. With the supply already up, the powered-down circuit had needed gmin stepping at every corner and ngspice's transient fallback at slow_cold (operating-point runs of the old deck at the five corners and at seeds 3 and 7 of slow_cold, where the fallback itself failed in an operating-point run alone). More Newton iterations, a smaller pivot tolerance and KLU each left some slow_cold seeds on the fallback. Their gain windows are 60 us (gains 1 to 8) and the run ends at 2.49 ms, against 100 us and 2.8 ms before.
+Their cost lay in the linear solver, not in the time step. The calibration testbench at tt took 16,245 time points and about 46,000 iterations with the body nodes and in a copy of its extracted netlist without them, but Sparse 1.3 left 17,633 fill-ins against 3,580 and spent 67 s against 9 s factoring, 170 s against 90 s of analysis in all (hand runs of the run folder of `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` on commit b81fb5d, with `rusage all`, the two runs side by side). With KLU and the body nodes in place the same deck took 74 s and gave the same offset to 0.1 uV. The three whole-circuit testbenches (calibration, calibration_range and startup) now select KLU. They also start from a supply ramp with en low, the order the pins ask for, so every node starts at zero and the operating point needs no gmin or source stepping. With the supply already up, the powered-down circuit had needed gmin stepping at every corner and ngspice's transient fallback at slow_cold (operating-point runs of the old deck at the five corners and at seeds 3 and 7 of slow_cold, where the fallback itself failed in an operating-point run alone). More Newton iterations, a smaller pivot tolerance and KLU each left some slow_cold seeds on the fallback. Their gain windows are 60 us (gains 1 to 8) and the run ends at 2.49 ms, against 100 us and 2.8 ms before. The maximum step stays 0.5 us: with KLU, 1 us ran no faster (75.7 s against 74.6 s at tt) and moved t_ready by 1 us. They save only the 17 nodes that the figures script reads.
 
 One calibration run at tt took 153.6 s of analysis with the deck of commit b81fb5d and 74.6 s with the new deck (both hand runs on this machine beside other work), and 90.5 s in the CI run above. All 45 calibration runs of a whole `signoff sim` at the five corners and 40 seeds took 74 s to 94 s each, with no stepping or fallback note.
 
