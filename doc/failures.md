@@ -341,6 +341,6 @@ The first drawing of the core placed the input capacitor right of Rz, and LVS fo
 
 ## Calibration testbench slowed by the resistor bodies, and its operating point
 
-With the core and the ladder drawn, one calibration run at tt took about 150 s to 250 s of analysis, and the 45 runs of the calibration rows took three quarters of CI. The extraction gives every rhigh and rppd strip a floating body node (82 in all), and the time went into Sparse 1.3 factoring the coupling capacitors around them, not into more time points (README, "Resistor bodies in the extraction and run time"). The operating point, taken with the supply up and en low, needed gmin stepping at every corner and ngspice's transient fallback at slow_cold, because the powered-down circuit leaves many nodes held only by leakage. More Newton iterations (itl1 1000), a pivot tolerance of 1e-20 and a nodeset on the comparator's SR latch each cleared some slow_cold seeds and not others, in operating-point runs of the deck at the five corners and the 20 slow_cold seeds.
+With the core and the ladder drawn, one calibration run at tt took about 150 s to 250 s of analysis, and the 45 runs of the calibration rows took three quarters of CI. The extraction gives every rhigh and rppd strip a floating body node (82 in all), and the time went into Sparse 1.3 factoring the coupling capacitors around them, not into more time points (README, "Resistor bodies in the extraction and run time"). The operating point, taken with the supply up and en low, needed gmin stepping at every corner and ngspice's transient fallback at slow_cold, because the powered-down circuit leaves many nodes held only by leakage. More Newton iterations (itl1 1000), a pivot tolerance of 1e-20 and a nodeset on the comparator's SR latch each cleared some slow_cold seeds and not others, in operating-point runs of the deck (the first two at the five corners and the 20 slow_cold seeds, the nodeset at four seeds).
 
 The three whole-circuit testbenches now select KLU, which leaves a sixth of the fill-ins, and start from a supply ramp with en low, so every node starts at zero and the operating point is found directly. The gain windows are 60 us instead of 100 us. One run at tt takes 74.6 s instead of 153.6 s (hand runs on this machine, deck of commit b81fb5d before), and the 45 calibration runs of a whole `signoff sim signoff/schwa.toml calibration` gave their figures with no stepping or fallback note.
