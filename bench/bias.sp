@@ -23,14 +23,45 @@ Rt1 t1 0 1k
 Rt0 t0 0 1k
 Rsearch search 0 1k
 
+* MEASUREMENT COPIES
+* The extracted bias numbers its devices anew, so its margins and leg
+* currents are read from copies of its devices, outside the IP and on copies
+* of its nodes. After the first operating point each copy node is set to the
+* voltage of its original, and a second operating point reads the copies.
+* The copies carry their own mismatch draw, so they read the nominal die.
+Vcopy_supply copy_vdd 0 0
+Vcopy_ibias copy_ibias 0 0
+Vcopy_mirror_gate copy_mirror_gate 0 0
+Vcopy_cascode_gate copy_cascode_gate 0 0
+Vcopy_input_drain copy_input_drain 0 0
+Vcopy_reference_drain copy_reference_drain 0 0
+Vcopy_pbias copy_pbias 0 0
+Vcopy_pcas copy_pcas 0 0
+XMF_copy copy_mirror_gate 0 copy_ibias copy_vdd sg13_lv_pmos w=1u l=16u ng=1 m=1
+XMNC0_copy copy_ibias copy_cascode_gate copy_input_drain 0 sg13_lv_nmos w=2.22u l=1u ng=1 m=1
+XMN0_copy copy_input_drain copy_mirror_gate 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMNC1_copy copy_pbias copy_cascode_gate copy_reference_drain 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMN1_copy copy_reference_drain copy_mirror_gate 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMN2_copy copy_pcas copy_mirror_gate 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=1
+XMP1_copy copy_pbias copy_pbias copy_vdd copy_vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
+
 .control
 set num_threads=1
 op
+alter vcopy_supply = v(vdd)
+alter vcopy_ibias = v(ibias)
+alter vcopy_mirror_gate = v(xbias.mirror_gate)
+alter vcopy_cascode_gate = v(xbias.cascode_gate)
+alter vcopy_input_drain = v(xbias.input_drain)
+alter vcopy_reference_drain = v(xbias.reference_drain)
+alter vcopy_pbias = v(pbias)
+alter vcopy_pcas = v(pcas)
+op
 
-* The margin is vds - vdss in units of kT/q. vdss is the PSP model's drain
-* saturation voltage from the operating point (vsat is the same difference).
-* T is the device temperature tk that PSP reports.
-let ut = 8.617333e-5 * @n.xbias.xmn1.nsg13_lv_nmos[tk]
+* The margin is vds - vdss in units of kT/q. vsat is the PSP model's vds
+* less its drain saturation voltage, and T is the device temperature tk that
+* PSP reports.
+let ut = 8.617333e-5 * @n.xmn1_copy.nsg13_lv_nmos[tk]
 
 * PIN
 let i_pin = v.xibias.vmeter#branch
@@ -40,21 +71,19 @@ let ibias_headroom_v = v(vdd) - v(ibias)
 let unit_current = i_pin / 10
 
 * LEG CURRENTS
-* MN1 feeds the PMOS reference that sets pbias, MN2 the cascode bias.
-let mn1_error_pct = (@n.xbias.xmn1.nsg13_lv_nmos[ids] / unit_current - 1) * 100
-let mn2_error_pct = (@n.xbias.xmn2.nsg13_lv_nmos[ids] / unit_current - 1) * 100
-let mp1_error_pct = (@n.xbias.xmp1.nsg13_lv_pmos[ids] / unit_current - 1) * 100
+* MN1 feeds the PMOS reference that sets pbias, MN2 the cascode bias. Each is
+* two halves, so a leg carries twice its copy's current.
+let mn1_error_pct = (2 * @n.xmn1_copy.nsg13_lv_nmos[ids] / unit_current - 1) * 100
+let mn2_error_pct = (2 * @n.xmn2_copy.nsg13_lv_nmos[ids] / unit_current - 1) * 100
+let mp1_error_pct = (@n.xmp1_copy.nsg13_lv_pmos[ids] / unit_current - 1) * 100
 
 * BIAS MARGINS
-* ngspice cannot address a member of a bus such as mn0[8:0] in @dev[param], so
-* the input units take their vds from the node and their vdss from MN1, which
-* shares their gate, source and bulk.
-let mf_margin_ut = @n.xbias.xmf.nsg13_lv_pmos[vsat] / ut
-let mnc0_margin_ut = @n.xbias.xmnc0.nsg13_lv_nmos[vsat] / ut
-let mn0_margin_ut = (v(xbias.input_drain) - @n.xbias.xmn1.nsg13_lv_nmos[vdss]) / ut
-let mnc1_margin_ut = @n.xbias.xmnc1.nsg13_lv_nmos[vsat] / ut
-let mn1_margin_ut = @n.xbias.xmn1.nsg13_lv_nmos[vsat] / ut
-let mp1_margin_ut = @n.xbias.xmp1.nsg13_lv_pmos[vsat] / ut
+let mf_margin_ut = @n.xmf_copy.nsg13_lv_pmos[vsat] / ut
+let mnc0_margin_ut = @n.xmnc0_copy.nsg13_lv_nmos[vsat] / ut
+let mn0_margin_ut = @n.xmn0_copy.nsg13_lv_nmos[vsat] / ut
+let mnc1_margin_ut = @n.xmnc1_copy.nsg13_lv_nmos[vsat] / ut
+let mn1_margin_ut = @n.xmn1_copy.nsg13_lv_nmos[vsat] / ut
+let mp1_margin_ut = @n.xmp1_copy.nsg13_lv_pmos[vsat] / ut
 
 let bias_margins = vector(6)
 let bias_margins[0] = mf_margin_ut

@@ -12,7 +12,7 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=pcas}
 
 T {INPUT} -40 -640 0 0 0.3 0.3 {}
-T {nine cascoded 4/10 units and the diode unit MD share the 1 uA} -40 -610 0 0 0.2 0.2 {}
+T {nine cascoded 4/10 units and the diode unit MD share the 1 uA; every 4/10 unit is two 2/10 halves, drawn symmetrically about the mirror column's centre} -40 -610 0 0 0.2 0.2 {}
 T {MF 1/16 with its gate on vss holds ibias one PMOS source-gate drop above vss, 0.55 V to 0.66 V: 4 Ut over vdss for MNC0 at ff 85 C and 0.4 V below vdd at 1.08 V} -40 -590 0 0 0.2 0.2 {}
 T {its nwell on vdd raises the drop most where vdd is highest, which narrows the spread over corners; a gate drop stacked on mirror_gate spread 0.24 V and left 0.29 V} -40 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MF l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -20,19 +20,19 @@ C {lab_pin.sym} 20 -510 0 0 {name=p7 lab=ibias}
 C {lab_pin.sym} -20 -480 0 0 {name=p8 lab=vss}
 C {lab_pin.sym} 20 -480 0 0 {name=p9 lab=vdd}
 C {lab_pin.sym} 20 -450 0 0 {name=p10 lab=mirror_gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MD l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=MD[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=p11 lab=mirror_gate}
 C {lab_pin.sym} -20 -180 0 0 {name=p12 lab=mirror_gate}
 C {lab_pin.sym} 20 -180 0 0 {name=p13 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=p14 lab=vss}
-T {MNC0 is nine 2.22/1 fingers, 11% wider than MNC1, so that its drain matches MNC1 at ff 85 C where MNC1 sees twice its drain voltage} -40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MNC0 l=1u w=20u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNC0 is nine 2.22/1 units, 11% wider than MNC1, so that its drain matches MNC1 at ff 85 C where MNC1 sees twice its drain voltage} -40 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MNC0[8:0] l=1u w=2.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -330 0 0 {name=p15 lab=ibias}
 C {lab_pin.sym} 100 -300 0 0 {name=p16 lab=cascode_gate}
 C {lab_pin.sym} 140 -300 0 0 {name=p17 lab=vss}
 C {lab_pin.sym} 140 -270 0 0 {name=p18 lab=input_drain}
 T {units 4/10 rather than 1/10: their lower vdss keeps MN0 and MN1 4 Ut clear at ff 85 C with 0.9 uA} -40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -180 0 0 {name=MN0[8:0] l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -180 0 0 {name=MN0[17:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -210 0 0 {name=p19 lab=input_drain}
 C {lab_pin.sym} 100 -180 0 0 {name=p20 lab=mirror_gate}
 C {lab_pin.sym} 140 -180 0 0 {name=p21 lab=vss}
@@ -40,19 +40,19 @@ C {lab_pin.sym} 140 -150 0 0 {name=p22 lab=vss}
 
 T {NMOS LEGS} 280 -640 0 0 0.3 0.3 {}
 T {0.1 uA each into the PMOS reference and the cascode bias} 280 -610 0 0 0.2 0.2 {}
-T {MNC1 2/1: a 1 um cascode has less vdss than 2 um, which MNC1 needs under pbias at ss, 1.08 V, 85 C and 1.1 uA} 280 -590 0 0 0.2 0.2 {}
+T {MNC1 2/1 as two 1/1 halves either side of MNC0's centre: a 1 um cascode has less vdss than 2 um, which MNC1 needs under pbias at ss, 1.08 V, 85 C and 1.1 uA} 280 -590 0 0 0.2 0.2 {}
 T {MN2 is not cascoded: pcas at 0.45 V (1.08 V) has no room for two devices, and its 7% to 23% excess moves pcas by a few mV, which the width of MP2 offsets} 280 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=MNC1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=MNC1[1:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 0 {name=p23 lab=pbias}
 C {lab_pin.sym} 300 -300 0 0 {name=p24 lab=cascode_gate}
 C {lab_pin.sym} 340 -300 0 0 {name=p25 lab=vss}
 C {lab_pin.sym} 340 -270 0 0 {name=p26 lab=reference_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -180 0 0 {name=MN1 l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -180 0 0 {name=MN1[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -210 0 0 {name=p27 lab=reference_drain}
 C {lab_pin.sym} 300 -180 0 0 {name=p28 lab=mirror_gate}
 C {lab_pin.sym} 340 -180 0 0 {name=p29 lab=vss}
 C {lab_pin.sym} 340 -150 0 0 {name=p30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 0 {name=MN2 l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -180 0 0 {name=MN2[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -210 0 0 {name=p31 lab=pcas}
 C {lab_pin.sym} 500 -180 0 0 {name=p32 lab=mirror_gate}
 C {lab_pin.sym} 540 -180 0 0 {name=p33 lab=vss}
@@ -128,14 +128,3 @@ C {lab_pin.sym} 1720 -180 0 0 {name=p80 lab=en_b}
 C {lab_pin.sym} 1760 -180 0 0 {name=p81 lab=vss}
 C {lab_pin.sym} 1760 -150 0 0 {name=p82 lab=vss}
 
-T {WIRE LOADS} 1820 -640 0 0 0.3 0.3 {}
-T {estimated wire loads; pbias and pcas run across the core} 1820 -610 0 0 0.2 0.2 {}
-C {capa.sym} 1860 -500 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 1860 -530 0 0 {name=p83 lab=mirror_gate}
-C {lab_pin.sym} 1860 -470 0 0 {name=p84 lab=vss}
-C {capa.sym} 1960 -500 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 1960 -530 0 0 {name=p85 lab=pbias}
-C {lab_pin.sym} 1960 -470 0 0 {name=p86 lab=vss}
-C {capa.sym} 2060 -500 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 2060 -530 0 0 {name=p87 lab=pcas}
-C {lab_pin.sym} 2060 -470 0 0 {name=p88 lab=vss}
