@@ -132,6 +132,7 @@ proc row {kind net items} {
     }
     ring_drop $net $cursor [expr {$base - 2.0}]
     set cursor [expr {$x2 + 6.0}]
+    return $y2
 }
 
 set cursor 0.0
@@ -194,7 +195,8 @@ ring_drop vss [expr {$column_x - $clear}] [expr {$base - $clear}]
 set cursor [expr {$x2 + 2.4 + 4.0}]
 
 # PMOS LEGS, LEVEL SHIFT, SWITCHES AND INVERTERS
-row well vdd {
+set row_x $cursor
+set well_top [row well vdd {
     MF MF mirror_gate vss ibias
     MP1 MP1 pbias pbias vdd
     MP2 MP2 pcas pcas vdd
@@ -203,9 +205,13 @@ row well vdd {
     MS2 MS pcas en_slow vdd
     MI1 MIP en_b en vdd
     MI3 MIP en_slow en_b vdd
-}
+}]
 
 # NMOS CASCODE BIAS, SWITCH AND INVERTERS
+# Above the PMOS row, shifted so that no drop of its own runs beside one of
+# the PMOS row's.
+set cursor [expr {$row_x + 5.0}]
+set base [expr {$well_top + 4.0}]
 row guard vss {
     MB MB cascode_gate cascode_gate vss
     MS3 MSN ibias en_b vss
