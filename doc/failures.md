@@ -344,3 +344,9 @@ The first drawing of the core placed the input capacitor right of Rz, and LVS fo
 With the core and the ladder drawn, one calibration run at tt took about 150 s to 250 s of analysis, and the 45 runs of the calibration rows took three quarters of CI. The extraction gives every rhigh and rppd strip a floating body node (82 in all), and the time went into Sparse 1.3 factoring the coupling capacitors around them, not into more time points (README, "Resistor bodies in the extraction and run time"). The operating point, taken with the supply up and en low, needed gmin stepping at every corner and ngspice's transient fallback at slow_cold, because the powered-down circuit leaves many nodes held only by leakage. More Newton iterations (itl1 1000), a pivot tolerance of 1e-20 and a nodeset on the comparator's SR latch each cleared some slow_cold seeds and not others, in operating-point runs of the deck (the first two at the five corners and the 20 slow_cold seeds, the nodeset at four seeds).
 
 The three whole-circuit testbenches now select KLU, which leaves a sixth of the fill-ins, and start from a supply ramp with en low, so every node starts at zero and the operating point is found directly. The gain windows are 60 us instead of 100 us. One run at tt takes 74.6 s instead of 153.6 s (hand runs on this machine, deck of commit b81fb5d before), and the 45 calibration runs of a whole `signoff sim signoff/schwa.toml calibration` gave their figures with no stepping or fallback note.
+
+## Bias testbench lost its devices on the extracted bias
+
+The bias testbench read its margins and leg currents through the bias block's instance names (MN1, MNC0 and the like). Magic's extraction numbers the drawn devices anew, so on the drawn bias those names are gone and the testbench could give no figure. It now reads copies of the measured devices, which stand in the testbench outside the IP on copies of the block's nodes. After the first operating point each copy node is set to the voltage of its original, and a second operating point reads each copy's vds less vdss and its drain current. On the schematic the copies give the instance reads to every printed digit (MF's margin 8.926 kT/q and MP1's current error -0.193% at tt, read both ways in one hand run of the bias testbench). The copies carry their own mismatch draw, so they read the nominal die, which is what the bias rows judge.
+
+The mirror's 4/10 units are now drawn as two 2/10 halves, placed symmetrically in one column, and MNC1 as two 1/1 halves either side of MNC0's centre. The narrower halves moved MN1's margin at tt from 5.16 to 5.00 kT/q and its current error at slow_cold from -0.72% to -1.24%. The smallest margin over the corners and the ibias range is unchanged (4.33 kT/q at fast_hot with 0.9 uA, MN0), from `signoff sim signoff/schwa.toml bias --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2`, before on commit b949192 with the schematic and after on commit 68d2be5 with the extracted bias.
