@@ -72,11 +72,13 @@ test: setup all
 	$(MAKE) --no-print-directory rules
 	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa_ladder.toml
+	signoff run signoff/schwa_comparator.toml
 	signoff run signoff/schwa.toml
 
 signoff: all
 	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa_ladder.toml
+	signoff run signoff/schwa_comparator.toml
 	signoff run signoff/schwa.toml
 
 # the main job: the whole circuit calibrating at the typical corner
@@ -106,7 +108,7 @@ rules:
 # build/layout. Magic carries on past a script error, so the GDS is removed
 # first and a missing one fails the target.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := schwa_core schwa_ladder
+DRAWN   := schwa_core schwa_ladder schwa_comparator
 .PHONY: layout
 all: layout
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)

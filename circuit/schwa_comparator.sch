@@ -18,180 +18,161 @@ C {lab_pin.sym} 320 -570 0 0 {name=l8 lab=tail}
 C {lab_pin.sym} 280 -600 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 320 -600 0 0 {name=l10 lab=vdd}
 T {MT w/l 0.3u/4u: tail switch, off while clk is low, starved} 340 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -480 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 120 -420 0 0 {name=l12 lab=p1}
-C {lab_pin.sym} 80 -450 0 0 {name=l13 lab=inp}
-C {lab_pin.sym} 120 -450 0 0 {name=l14 lab=vdd}
-T {M1 w/l 1u/0.5u: input pair, small to limit kickback onto out} 140 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -480 0 0 {name=l15 lab=tail}
-C {lab_pin.sym} 520 -420 0 0 {name=l16 lab=p2}
-C {lab_pin.sym} 480 -450 0 0 {name=l17 lab=inn}
-C {lab_pin.sym} 520 -450 0 0 {name=l18 lab=vdd}
-T {M2 w/l 1u/0.5u: input pair, small to limit kickback onto out} 540 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M1A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -480 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} -80 -420 0 0 {name=l12 lab=p1}
+C {lab_pin.sym} -120 -450 0 0 {name=l13 lab=inp}
+C {lab_pin.sym} -80 -450 0 0 {name=l14 lab=vdd}
+T {M1A w/l 0.5u/0.5u: input pair half, small to limit kickback onto out} -60 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=M2A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -480 0 0 {name=l15 lab=tail}
+C {lab_pin.sym} 120 -420 0 0 {name=l16 lab=p2}
+C {lab_pin.sym} 80 -450 0 0 {name=l17 lab=inn}
+C {lab_pin.sym} 120 -450 0 0 {name=l18 lab=vdd}
+T {M2A w/l 0.5u/0.5u: input pair half, small to limit kickback onto out} 140 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=M2B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -480 0 0 {name=l19 lab=tail}
+C {lab_pin.sym} 320 -420 0 0 {name=l20 lab=p2}
+C {lab_pin.sym} 280 -450 0 0 {name=l21 lab=inn}
+C {lab_pin.sym} 320 -450 0 0 {name=l22 lab=vdd}
+T {M2B w/l 0.5u/0.5u: input pair half, small to limit kickback onto out} 340 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=M1B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 0 {name=l23 lab=tail}
+C {lab_pin.sym} 520 -420 0 0 {name=l24 lab=p1}
+C {lab_pin.sym} 480 -450 0 0 {name=l25 lab=inp}
+C {lab_pin.sym} 520 -450 0 0 {name=l26 lab=vdd}
+T {M1B w/l 0.5u/0.5u: input pair half, small to limit kickback onto out} 540 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 0 {name=l19 lab=p1}
-C {lab_pin.sym} 120 -270 0 0 {name=l20 lab=outa}
-C {lab_pin.sym} 80 -300 0 0 {name=l21 lab=outb}
-C {lab_pin.sym} 120 -300 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 120 -330 0 0 {name=l27 lab=p1}
+C {lab_pin.sym} 120 -270 0 0 {name=l28 lab=outa}
+C {lab_pin.sym} 80 -300 0 0 {name=l29 lab=outb}
+C {lab_pin.sym} 120 -300 0 0 {name=l30 lab=vdd}
 T {M3 w/l 0.5u/4u: PMOS half of the latch, long for a slow regeneration} 140 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 0 {name=l23 lab=p2}
-C {lab_pin.sym} 520 -270 0 0 {name=l24 lab=outb}
-C {lab_pin.sym} 480 -300 0 0 {name=l25 lab=outa}
-C {lab_pin.sym} 520 -300 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 520 -330 0 0 {name=l31 lab=p2}
+C {lab_pin.sym} 520 -270 0 0 {name=l32 lab=outb}
+C {lab_pin.sym} 480 -300 0 0 {name=l33 lab=outa}
+C {lab_pin.sym} 520 -300 0 0 {name=l34 lab=vdd}
 T {M4 w/l 0.5u/4u: PMOS half of the latch, long for a slow regeneration} 540 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=M5 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -180 0 0 {name=l27 lab=outa}
-C {lab_pin.sym} 120 -120 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 80 -150 0 0 {name=l29 lab=outb}
-C {lab_pin.sym} 120 -150 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 120 -180 0 0 {name=l35 lab=outa}
+C {lab_pin.sym} 120 -120 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 80 -150 0 0 {name=l37 lab=outb}
+C {lab_pin.sym} 120 -150 0 0 {name=l38 lab=vss}
 T {M5 w/l 0.3u/4u: NMOS half of the latch, long for a slow regeneration} 140 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=M6 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -180 0 0 {name=l31 lab=outb}
-C {lab_pin.sym} 520 -120 0 0 {name=l32 lab=vss}
-C {lab_pin.sym} 480 -150 0 0 {name=l33 lab=outa}
-C {lab_pin.sym} 520 -150 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 520 -180 0 0 {name=l39 lab=outb}
+C {lab_pin.sym} 520 -120 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 480 -150 0 0 {name=l41 lab=outa}
+C {lab_pin.sym} 520 -150 0 0 {name=l42 lab=vss}
 T {M6 w/l 0.3u/4u: NMOS half of the latch, long for a slow regeneration} 540 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -450 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -480 0 0 {name=l35 lab=p1}
-C {lab_pin.sym} 920 -420 0 0 {name=l36 lab=vss}
-C {lab_pin.sym} 880 -450 0 0 {name=l37 lab=clkb}
-C {lab_pin.sym} 920 -450 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 920 -480 0 0 {name=l43 lab=p1}
+C {lab_pin.sym} 920 -420 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 880 -450 0 0 {name=l45 lab=clkb}
+C {lab_pin.sym} 920 -450 0 0 {name=l46 lab=vss}
 T {MR1 w/l 0.3u/0.13u: discharges p1 while clk is low} 940 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -450 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -480 0 0 {name=l39 lab=p2}
-C {lab_pin.sym} 1120 -420 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 1080 -450 0 0 {name=l41 lab=clkb}
-C {lab_pin.sym} 1120 -450 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1120 -480 0 0 {name=l47 lab=p2}
+C {lab_pin.sym} 1120 -420 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1080 -450 0 0 {name=l49 lab=clkb}
+C {lab_pin.sym} 1120 -450 0 0 {name=l50 lab=vss}
 T {MR2 w/l 0.3u/0.13u: discharges p2 while clk is low} 1140 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -280 0 0 {name=l43 lab=outa}
-C {lab_pin.sym} 920 -220 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 880 -250 0 0 {name=l45 lab=clkb}
-C {lab_pin.sym} 920 -250 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 920 -280 0 0 {name=l51 lab=outa}
+C {lab_pin.sym} 920 -220 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 880 -250 0 0 {name=l53 lab=clkb}
+C {lab_pin.sym} 920 -250 0 0 {name=l54 lab=vss}
 T {MR3 w/l 0.3u/0.13u: discharges outa while clk is low} 940 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -280 0 0 {name=l47 lab=outb}
-C {lab_pin.sym} 1120 -220 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 1080 -250 0 0 {name=l49 lab=clkb}
-C {lab_pin.sym} 1120 -250 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1120 -280 0 0 {name=l55 lab=outb}
+C {lab_pin.sym} 1120 -220 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 1080 -250 0 0 {name=l57 lab=clkb}
+C {lab_pin.sym} 1120 -250 0 0 {name=l58 lab=vss}
 T {MR4 w/l 0.3u/0.13u: discharges outb while clk is low} 1140 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MCP l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -730 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 920 -670 0 0 {name=l52 lab=clkb}
-C {lab_pin.sym} 880 -700 0 0 {name=l53 lab=clk}
-C {lab_pin.sym} 920 -700 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 920 -730 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 920 -670 0 0 {name=l60 lab=clkb}
+C {lab_pin.sym} 880 -700 0 0 {name=l61 lab=clk}
+C {lab_pin.sym} 920 -700 0 0 {name=l62 lab=vdd}
 T {MCP w/l 0.5u/0.26u: drives the tail and four reset gates, long for low leakage} 940 -750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -700 0 0 {name=MCN l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -730 0 0 {name=l55 lab=clkb}
-C {lab_pin.sym} 1120 -670 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 1080 -700 0 0 {name=l57 lab=clk}
-C {lab_pin.sym} 1120 -700 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1120 -730 0 0 {name=l63 lab=clkb}
+C {lab_pin.sym} 1120 -670 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1080 -700 0 0 {name=l65 lab=clk}
+C {lab_pin.sym} 1120 -700 0 0 {name=l66 lab=vss}
 T {MCN w/l 0.3u/0.26u: drives the tail and four reset gates, long for low leakage} 1140 -750 0 0 0.2 0.2 {}
 T {Inverters keep the state-dependent load of the SR latch off outa and outb, where it would read as offset} 1500 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -850 0 0 {name=MAP l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -880 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1520 -820 0 0 {name=l60 lab=sa}
-C {lab_pin.sym} 1480 -850 0 0 {name=l61 lab=outa}
-C {lab_pin.sym} 1520 -850 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 1520 -880 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1520 -820 0 0 {name=l68 lab=sa}
+C {lab_pin.sym} 1480 -850 0 0 {name=l69 lab=outa}
+C {lab_pin.sym} 1520 -850 0 0 {name=l70 lab=vdd}
 T {MAP w/l 0.5u/0.26u: outa inverter, long for low leakage} 1540 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -850 0 0 {name=MAN l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -880 0 0 {name=l63 lab=sa}
-C {lab_pin.sym} 1720 -820 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 1680 -850 0 0 {name=l65 lab=outa}
-C {lab_pin.sym} 1720 -850 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1720 -880 0 0 {name=l71 lab=sa}
+C {lab_pin.sym} 1720 -820 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1680 -850 0 0 {name=l73 lab=outa}
+C {lab_pin.sym} 1720 -850 0 0 {name=l74 lab=vss}
 T {MAN w/l 0.3u/0.26u: outa inverter, long for low leakage} 1740 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -850 0 0 {name=MBP l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -880 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 2020 -820 0 0 {name=l68 lab=sb}
-C {lab_pin.sym} 1980 -850 0 0 {name=l69 lab=outb}
-C {lab_pin.sym} 2020 -850 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 2020 -880 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 2020 -820 0 0 {name=l76 lab=sb}
+C {lab_pin.sym} 1980 -850 0 0 {name=l77 lab=outb}
+C {lab_pin.sym} 2020 -850 0 0 {name=l78 lab=vdd}
 T {MBP w/l 0.5u/0.26u: outb inverter, long for low leakage} 2040 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -850 0 0 {name=MBN l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -880 0 0 {name=l71 lab=sb}
-C {lab_pin.sym} 2220 -820 0 0 {name=l72 lab=vss}
-C {lab_pin.sym} 2180 -850 0 0 {name=l73 lab=outb}
-C {lab_pin.sym} 2220 -850 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 2220 -880 0 0 {name=l79 lab=sb}
+C {lab_pin.sym} 2220 -820 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 2180 -850 0 0 {name=l81 lab=outb}
+C {lab_pin.sym} 2220 -850 0 0 {name=l82 lab=vss}
 T {MBN w/l 0.3u/0.26u: outb inverter, long for low leakage} 2240 -900 0 0 0.2 0.2 {}
 T {Unequal halves give the operating point one stable state instead of the balanced one} 1500 -750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MQP1 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -680 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1520 -620 0 0 {name=l76 lab=q}
-C {lab_pin.sym} 1480 -650 0 0 {name=l77 lab=sb}
-C {lab_pin.sym} 1520 -650 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 1520 -680 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 1520 -620 0 0 {name=l84 lab=q}
+C {lab_pin.sym} 1480 -650 0 0 {name=l85 lab=sb}
+C {lab_pin.sym} 1520 -650 0 0 {name=l86 lab=vdd}
 T {MQP1 w/l 0.5u/0.26u: NAND of sb and qb, long for low leakage} 1540 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -650 0 0 {name=MQP2 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -680 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1720 -620 0 0 {name=l80 lab=q}
-C {lab_pin.sym} 1680 -650 0 0 {name=l81 lab=qb}
-C {lab_pin.sym} 1720 -650 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 1720 -680 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 1720 -620 0 0 {name=l88 lab=q}
+C {lab_pin.sym} 1680 -650 0 0 {name=l89 lab=qb}
+C {lab_pin.sym} 1720 -650 0 0 {name=l90 lab=vdd}
 T {MQP2 w/l 0.5u/0.26u: NAND of sb and qb, long for low leakage} 1740 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MQN1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -530 0 0 {name=l83 lab=q}
-C {lab_pin.sym} 1520 -470 0 0 {name=l84 lab=nq}
-C {lab_pin.sym} 1480 -500 0 0 {name=l85 lab=sb}
-C {lab_pin.sym} 1520 -500 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1520 -530 0 0 {name=l91 lab=q}
+C {lab_pin.sym} 1520 -470 0 0 {name=l92 lab=nq}
+C {lab_pin.sym} 1480 -500 0 0 {name=l93 lab=sb}
+C {lab_pin.sym} 1520 -500 0 0 {name=l94 lab=vss}
 T {MQN1 w/l 1u/0.26u: NAND of sb and qb, series NMOS, stronger half} 1540 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -350 0 0 {name=MQN2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -380 0 0 {name=l87 lab=nq}
-C {lab_pin.sym} 1520 -320 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 1480 -350 0 0 {name=l89 lab=qb}
-C {lab_pin.sym} 1520 -350 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1520 -380 0 0 {name=l95 lab=nq}
+C {lab_pin.sym} 1520 -320 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1480 -350 0 0 {name=l97 lab=qb}
+C {lab_pin.sym} 1520 -350 0 0 {name=l98 lab=vss}
 T {MQN2 w/l 1u/0.26u: NAND of sb and qb, series NMOS, stronger half} 1540 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -650 0 0 {name=MBP1 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -680 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 2020 -620 0 0 {name=l92 lab=qb}
-C {lab_pin.sym} 1980 -650 0 0 {name=l93 lab=sa}
-C {lab_pin.sym} 2020 -650 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 2020 -680 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 2020 -620 0 0 {name=l100 lab=qb}
+C {lab_pin.sym} 1980 -650 0 0 {name=l101 lab=sa}
+C {lab_pin.sym} 2020 -650 0 0 {name=l102 lab=vdd}
 T {MBP1 w/l 1u/0.26u: NAND of sa and q, stronger half} 2040 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -650 0 0 {name=MBP2 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -680 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 2220 -620 0 0 {name=l96 lab=qb}
-C {lab_pin.sym} 2180 -650 0 0 {name=l97 lab=q}
-C {lab_pin.sym} 2220 -650 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 2220 -680 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 2220 -620 0 0 {name=l104 lab=qb}
+C {lab_pin.sym} 2180 -650 0 0 {name=l105 lab=q}
+C {lab_pin.sym} 2220 -650 0 0 {name=l106 lab=vdd}
 T {MBP2 w/l 1u/0.26u: NAND of sa and q, stronger half} 2240 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -500 0 0 {name=MBN1 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -530 0 0 {name=l99 lab=qb}
-C {lab_pin.sym} 2020 -470 0 0 {name=l100 lab=nqb}
-C {lab_pin.sym} 1980 -500 0 0 {name=l101 lab=sa}
-C {lab_pin.sym} 2020 -500 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 2020 -530 0 0 {name=l107 lab=qb}
+C {lab_pin.sym} 2020 -470 0 0 {name=l108 lab=nqb}
+C {lab_pin.sym} 1980 -500 0 0 {name=l109 lab=sa}
+C {lab_pin.sym} 2020 -500 0 0 {name=l110 lab=vss}
 T {MBN1 w/l 0.5u/0.26u: NAND of sa and q, series NMOS, long for low leakage} 2040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -350 0 0 {name=MBN2 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -380 0 0 {name=l103 lab=nqb}
-C {lab_pin.sym} 2020 -320 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 1980 -350 0 0 {name=l105 lab=q}
-C {lab_pin.sym} 2020 -350 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 2020 -380 0 0 {name=l111 lab=nqb}
+C {lab_pin.sym} 2020 -320 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 1980 -350 0 0 {name=l113 lab=q}
+C {lab_pin.sym} 2020 -350 0 0 {name=l114 lab=vss}
 T {MBN2 w/l 0.5u/0.26u: NAND of sa and q, series NMOS, long for low leakage} 2040 -400 0 0 0.2 0.2 {}
-T {Cw1 to Cw10 are estimated wire loads} 1500 -220 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -100 0 0 {name=Cw1 m=1 value=1f}
-C {lab_pin.sym} 1500 -130 0 0 {name=l107 lab=tail}
-C {lab_pin.sym} 1500 -70 0 0 {name=l108 lab=vss}
-C {capa.sym} 1600 -100 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 1600 -130 0 0 {name=l109 lab=p1}
-C {lab_pin.sym} 1600 -70 0 0 {name=l110 lab=vss}
-C {capa.sym} 1700 -100 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 1700 -130 0 0 {name=l111 lab=p2}
-C {lab_pin.sym} 1700 -70 0 0 {name=l112 lab=vss}
-C {capa.sym} 1800 -100 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 1800 -130 0 0 {name=l113 lab=outa}
-C {lab_pin.sym} 1800 -70 0 0 {name=l114 lab=vss}
-C {capa.sym} 1900 -100 0 0 {name=Cw5 m=1 value=1f}
-C {lab_pin.sym} 1900 -130 0 0 {name=l115 lab=outb}
-C {lab_pin.sym} 1900 -70 0 0 {name=l116 lab=vss}
-C {capa.sym} 2000 -100 0 0 {name=Cw6 m=1 value=2f}
-C {lab_pin.sym} 2000 -130 0 0 {name=l117 lab=clkb}
-C {lab_pin.sym} 2000 -70 0 0 {name=l118 lab=vss}
-C {capa.sym} 2100 -100 0 0 {name=Cw7 m=1 value=1f}
-C {lab_pin.sym} 2100 -130 0 0 {name=l119 lab=sa}
-C {lab_pin.sym} 2100 -70 0 0 {name=l120 lab=vss}
-C {capa.sym} 2200 -100 0 0 {name=Cw8 m=1 value=1f}
-C {lab_pin.sym} 2200 -130 0 0 {name=l121 lab=sb}
-C {lab_pin.sym} 2200 -70 0 0 {name=l122 lab=vss}
-C {capa.sym} 2300 -100 0 0 {name=Cw9 m=1 value=2f}
-C {lab_pin.sym} 2300 -130 0 0 {name=l123 lab=q}
-C {lab_pin.sym} 2300 -70 0 0 {name=l124 lab=vss}
-C {capa.sym} 2400 -100 0 0 {name=Cw10 m=1 value=1f}
-C {lab_pin.sym} 2400 -130 0 0 {name=l125 lab=qb}
-C {lab_pin.sym} 2400 -70 0 0 {name=l126 lab=vss}

@@ -26,10 +26,6 @@ def mos(kind, name, x, y, d, g, s, b, w, l, note, ng=1):
     label(x - 20, y, g); label(x + 20, y, b)
     text(x + 40, y - 50, f"{name} w/l {w}/{l}: {note}")
 
-def wire_cap(name, x, y, net, value):
-    lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-    label(x, y - 30, net); label(x, y + 30, "vss")
-
 # ports, in the subcircuit's order
 text(-400, -960, "Typed out by schwa_comparator_sch.py beside this file: edit the script, not this schematic")
 
@@ -45,8 +41,11 @@ port("opin", -400, -500, "q")
 # the latch out of balance at the large time steps of a whole-circuit run.
 text(-400, -900, "Slow on purpose: a regeneration time constant near 10 ns lets ngspice follow the latch out of balance at large time steps")
 mos("pmos", "MT", 300, -600, "tail", "clkb", "vdd", "vdd", "0.3u", "4u", "tail switch, off while clk is low, starved")
-mos("pmos", "M1", 100, -450, "p1", "inp", "tail", "vdd", "1u", "0.5u", "input pair, small to limit kickback onto out")
-mos("pmos", "M2", 500, -450, "p2", "inn", "tail", "vdd", "1u", "0.5u", "input pair, small to limit kickback onto out")
+# Each side of the pair is two halves, drawn ABBA about the cell's axis.
+mos("pmos", "M1A", -100, -450, "p1", "inp", "tail", "vdd", "0.5u", "0.5u", "input pair half, small to limit kickback onto out")
+mos("pmos", "M2A", 100, -450, "p2", "inn", "tail", "vdd", "0.5u", "0.5u", "input pair half, small to limit kickback onto out")
+mos("pmos", "M2B", 300, -450, "p2", "inn", "tail", "vdd", "0.5u", "0.5u", "input pair half, small to limit kickback onto out")
+mos("pmos", "M1B", 500, -450, "p1", "inp", "tail", "vdd", "0.5u", "0.5u", "input pair half, small to limit kickback onto out")
 mos("pmos", "M3", 100, -300, "outa", "outb", "p1", "vdd", "0.5u", "4u", "PMOS half of the latch, long for a slow regeneration")
 mos("pmos", "M4", 500, -300, "outb", "outa", "p2", "vdd", "0.5u", "4u", "PMOS half of the latch, long for a slow regeneration")
 mos("nmos", "M5", 100, -150, "outa", "outb", "vss", "vss", "0.3u", "4u", "NMOS half of the latch, long for a slow regeneration")
@@ -82,11 +81,5 @@ mos("pmos", "MBP1", 2000, -650, "qb", "sa", "vdd", "vdd", "1u", "0.26u", "NAND o
 mos("pmos", "MBP2", 2200, -650, "qb", "q", "vdd", "vdd", "1u", "0.26u", "NAND of sa and q, stronger half")
 mos("nmos", "MBN1", 2000, -500, "qb", "sa", "nqb", "vss", "0.5u", "0.26u", "NAND of sa and q, series NMOS, long for low leakage")
 mos("nmos", "MBN2", 2000, -350, "nqb", "q", "vss", "vss", "0.5u", "0.26u", "NAND of sa and q, series NMOS, long for low leakage")
-
-# WIRE LOADS
-text(1500, -220, "Cw1 to Cw10 are estimated wire loads")
-for index, (net, value) in enumerate([("tail", "1f"), ("p1", "1f"), ("p2", "1f"), ("outa", "1f"), ("outb", "1f"),
-                                      ("clkb", "2f"), ("sa", "1f"), ("sb", "1f"), ("q", "2f"), ("qb", "1f")]):
-    wire_cap(f"Cw{index + 1}", 1500 + 100 * index, -100, net, value)
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")

@@ -344,3 +344,24 @@ The first drawing of the core placed the input capacitor right of Rz, and LVS fo
 With the core and the ladder drawn, one calibration run at tt took about 150 s to 250 s of analysis, and the 45 runs of the calibration rows took three quarters of CI. The extraction gives every rhigh and rppd strip a floating body node (82 in all), and the time went into Sparse 1.3 factoring the coupling capacitors around them, not into more time points (README, "Resistor bodies in the extraction and run time"). The operating point, taken with the supply up and en low, needed gmin stepping at every corner and ngspice's transient fallback at slow_cold, because the powered-down circuit leaves many nodes held only by leakage. More Newton iterations (itl1 1000), a pivot tolerance of 1e-20 and a nodeset on the comparator's SR latch each cleared some slow_cold seeds and not others, in operating-point runs of the deck (the first two at the five corners and the 20 slow_cold seeds, the nodeset at four seeds).
 
 The three whole-circuit testbenches now select KLU, which leaves a sixth of the fill-ins, and start from a supply ramp with en low, so every node starts at zero and the operating point is found directly. The gain windows are 60 us instead of 100 us. One run at tt takes 74.6 s instead of 153.6 s (hand runs on this machine, deck of commit b81fb5d before), and the 45 calibration runs of a whole `signoff sim signoff/schwa.toml calibration` gave their figures with no stepping or fallback note.
+
+## Comparator resolution on the drawn layout
+
+The comparator was drawn by layout/schwa_comparator.tcl and given a testbench of its own (comparator testbench), which feeds inp through the open-loop output's source resistance (3.6 MOhm, the largest of the five corners) with the ADC load on it, and inn from vcm through 200 Ohm. Each side of the pair is now two halves of 0.5/0.5 placed ABBA about the tail switch, so the schematic has M1A, M1B, M2A and M2B in place of M1 and M2. The wire loads Cw1 to Cw10 are gone.
+
+The row asks for the smallest input decided right in both senses to be at most 1 mV. It is missed on the schematic at two corners and on the extracted layout at every corner:
+
+| Resolution (mV) | tt | slow_cold | slow_hot | fast_hot | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| Schematic | 0.9 | 0.75 | 0.55 | none up to 1.5 | none up to 1.5 |
+| Extracted, each of the three track orders below | none up to 1.5 | none up to 1.5 | none up to 1.5 | none up to 1.5 | none up to 1.5 |
+
+The schematic's figure is set by kickback. When the strobe rises, the tail node jumps from about 0.47 V to 1.03 V and p1 and p2 from 0 V to about 1 V within 20 ns, and the pair's gate charge moves inp by 0.85 mV at tt before the latch decides, while inn sits on 200 Ohm and does not move. This reads as an offset of the same size. On the extracted layout the latch decides the same way for both signs at every level, so the wiring adds an offset beyond 1.5 mV. Removing every extracted coupling capacitor of clk and clkb from a copy of the tt deck left all 22 levels wrong, so the clock wiring alone does not set it.
+
+We tried three orders of the Metal4 tracks, each extracted with `signoff extract signoff/schwa_comparator.toml schwa_comparator` and simulated with `signoff sim signoff/schwa_comparator.toml comparator`:
+
+1. Nets of one row at the ends, shared nets in the middle (outa outb clkb p1 p2). clkb coupled 4.7 fF to outb and 1.1 fF to outa, and 4.6 fF to p1 and 0.9 fF to p2.
+2. Each side of the latch and of the pair beside the same neighbour (outa clkb outb, p1 tail p2), with two empty tracks between the groups. clkb then coupled 5.4 fF to outa and 4.6 fF to outb.
+3. As 2, with two empty tracks on each side of outa, clkb and outb. clkb coupled 2.0 fF to outa and 1.7 fF to outb.
+
+The third order is kept. The calibration testbench, whose comparator input is the open-loop output's full swing, calibrates as before with the comparator extracted (second order): at tt `signoff sim signoff/schwa.toml calibration --corner tt --samples 0` gave code 32, offset -0.093 mV, t_ready 2.023 ms and 5.71 uW. The row stays on the pending list. A fix needs the circuit, for example a pair whose gate charge does not swing with the strobe, and symmetric loads on outa and outb down to a fraction of a femtofarad.
