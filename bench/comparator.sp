@@ -12,6 +12,11 @@ Schwa comparator alone: smallest input decided in both senses, and kickback on i
 * corner, because it gives the largest kickback and the slowest recovery.
 .param r_source = 3.6meg
 
+* The levels differ by 50 uV on nodes near 0.4 V, about 1e-4 of their
+* value, and at the default tolerances the integration error decided the
+* smaller levels either way, depending on the last decision.
+.option reltol=1e-5 vntol=1e-8
+
 * SUPPLY AND COMMON MODE
 Vdd vdd 0 {vdd}
 Vcm vcm_source 0 {vcm}
@@ -37,7 +42,12 @@ Vlevel in_source vcm_source PWL(0 1.5m 60u 1.5m 60.1u -1.5m 120u -1.5m 120.1u 1.
 + 2220u 0.2m 2220.1u -0.2m 2280u -0.2m 2280.1u 0.15m 2340u 0.15m 2340.1u -0.15m
 + 2400u -0.15m 2400.1u 0.1m 2460u 0.1m 2460.1u -0.1m 2520u -0.1m 2520.1u 0.05m
 + 2580u 0.05m 2580.1u -0.05m)
-Rsource in_source inp {r_source}
+* The ADC load's junctions and off discharge switch leak up to about 2 nA
+* at fast_hot, which drops several mV across r_source. In the amplifier the
+* integrating second stage absorbs that current, so Vtrim is set from an
+* operating point to put the pins at the intended level instead.
+Vtrim in_source in_trimmed 0
+Rsource in_trimmed inp {r_source}
 Xadc inp vdd 0 schwa_adc_load
 
 * STROBE
@@ -52,9 +62,20 @@ Xdut vdd 0 inp vcm clk q schwa_comparator
 Xload q_load q vdd 0 sg13g2_buf_1
 
 .control
-save v(inp) v(in_source) v(q) v(vdd)
+* SOURCE TRIM
+* The operating point holds the first level, 1.5 mV, with the comparator
+* in reset as it is before every strobe.
+op
+let offset = v(inp) - v(vcm) - 1.5m
+set trimmed = 0
+if abs(offset) lt 50m
+  alter vtrim dc = $&offset
+  set trimmed = 1
+end
+
+save v(inp) v(vcm) v(in_source) v(q) v(vdd)
 tran 50n 2.64m 0 0.1u
-linearize v(inp) v(in_source) v(q) v(vdd)
+linearize v(inp) v(vcm) v(in_source) v(q) v(vdd)
 
 * DECISIONS
 * q is read 0.5 us before each strobe ends, where the logic samples it.
@@ -66,6 +87,7 @@ let half = v(vdd)[0] / 2
 let complete = time[length(time) - 1] gt 2 * count * slot - 1u
 let correct = vector(count)
 let kick = 0
+let pin_error = 0
 let k = 0
 while k lt 2 * count
   let sense = 1 - 2 * (k - 2 * floor(k / 2))
@@ -73,6 +95,15 @@ while k lt 2 * count
   let high = v(q)[sample] gt half
   let right = (sense gt 0 and high) or (sense lt 0 and not high)
   let m = floor(k / 2)
+
+* pins against the intended level, 0.5 us before the strobe
+  let before = floor((k * slot + 47.5u) / step)
+  let pins = v(inp)[before] - v(vcm)[before]
+  let miss = abs(pins - sense * magnitudes[m] * 1m)
+  if miss gt pin_error
+    let pin_error = miss
+  end
+  let right = right and (sense * pins gt 0)
   if k - 2 * m eq 0
     let correct[m] = right
   else
@@ -96,7 +127,7 @@ end
 * both senses. A failed or short run, or a miss at 1.5 mV, gives 99 mV.
 let resolution_mv = 99
 let wrong = 2 * count
-if complete
+if complete and $trimmed
   let wrong = count - mean(correct) * count
   let m = 0
   while m lt count
@@ -107,11 +138,14 @@ if complete
     let m = m + 1
   end
   let kickback_mv = kick * 1e3
+  let pin_error_mv = pin_error * 1e3
 else
   let kickback_mv = 99
+  let pin_error_mv = 99
 end
 echo "resolution_mv = $&resolution_mv"
 echo "kickback_mv = $&kickback_mv"
 echo "magnitudes_wrong = $&wrong"
+echo "pin_error_mv = $&pin_error_mv"
 .endc
 .end

@@ -58,28 +58,37 @@ mos("nmos", "MR3", 900, -250, "outa", "clkb", "vss", "vss", "0.3u", "0.13u", "di
 mos("nmos", "MR4", 1100, -250, "outb", "clkb", "vss", "vss", "0.3u", "0.13u", "discharges outb while clk is low")
 
 # CLOCK INVERTER
-mos("pmos", "MCP", 900, -700, "clkb", "clk", "vdd", "vdd", "0.5u", "0.26u", "drives the tail and four reset gates, long for low leakage")
-mos("nmos", "MCN", 1100, -700, "clkb", "clk", "vss", "vss", "0.3u", "0.26u", "drives the tail and four reset gates, long for low leakage")
+# Two mirrored halves in parallel keep the clock wiring symmetric about the
+# pair's axis in the layout.
+text(900, -800, "Clock inverter as two mirrored halves, so that clk and clkb wiring is symmetric in the layout")
+mos("pmos", "MCPA", 900, -700, "clkb", "clk", "vdd", "vdd", "0.5u", "0.26u", "left half, drives the tail and four reset gates, long for low leakage")
+mos("nmos", "MCNA", 1100, -700, "clkb", "clk", "vss", "vss", "0.3u", "0.26u", "left half, long for low leakage")
+mos("pmos", "MCPB", 1300, -700, "clkb", "clk", "vdd", "vdd", "0.5u", "0.26u", "right half, drives the tail and four reset gates, long for low leakage")
+mos("nmos", "MCNB", 1300, -550, "clkb", "clk", "vss", "vss", "0.3u", "0.26u", "right half, long for low leakage")
 
 # OUTPUT INVERTERS
-# Inverters keep the latch's state-dependent load off outa and outb, where it
-# would read as offset.
-text(1500, -950, "Inverters keep the state-dependent load of the SR latch off outa and outb, where it would read as offset")
+# Two inverter stages keep the SR latch's state-dependent load off outa and
+# outb, where it would read as offset and as hysteresis.
+text(1500, -950, "Two inverter stages keep the state-dependent load of the SR latch off outa and outb, where it would read as offset and hysteresis")
 mos("pmos", "MAP", 1500, -850, "sa", "outa", "vdd", "vdd", "0.5u", "0.26u", "outa inverter, long for low leakage")
 mos("nmos", "MAN", 1700, -850, "sa", "outa", "vss", "vss", "0.3u", "0.26u", "outa inverter, long for low leakage")
 mos("pmos", "MBP", 2000, -850, "sb", "outb", "vdd", "vdd", "0.5u", "0.26u", "outb inverter, long for low leakage")
 mos("nmos", "MBN", 2200, -850, "sb", "outb", "vss", "vss", "0.3u", "0.26u", "outb inverter, long for low leakage")
+mos("pmos", "MA2P", 2500, -850, "ra", "sa", "vdd", "vdd", "0.5u", "0.26u", "second outa inverter, long for low leakage")
+mos("nmos", "MA2N", 2700, -850, "ra", "sa", "vss", "vss", "0.3u", "0.26u", "second outa inverter, long for low leakage")
+mos("pmos", "MB2P", 3000, -850, "rb", "sb", "vdd", "vdd", "0.5u", "0.26u", "second outb inverter, long for low leakage")
+mos("nmos", "MB2N", 3200, -850, "rb", "sb", "vss", "vss", "0.3u", "0.26u", "second outb inverter, long for low leakage")
 
 # SR LATCH
-# sb low (inp above inn) sets q, sa low clears it, both high hold it
+# NOR halves: rb high (inp above inn) sets q, ra high clears it, both low hold it
 text(1500, -750, "Unequal halves give the operating point one stable state instead of the balanced one")
-mos("pmos", "MQP1", 1500, -650, "q", "sb", "vdd", "vdd", "0.5u", "0.26u", "NAND of sb and qb, long for low leakage")
-mos("pmos", "MQP2", 1700, -650, "q", "qb", "vdd", "vdd", "0.5u", "0.26u", "NAND of sb and qb, long for low leakage")
-mos("nmos", "MQN1", 1500, -500, "q", "sb", "nq", "vss", "1u", "0.26u", "NAND of sb and qb, series NMOS, stronger half")
-mos("nmos", "MQN2", 1500, -350, "nq", "qb", "vss", "vss", "1u", "0.26u", "NAND of sb and qb, series NMOS, stronger half")
-mos("pmos", "MBP1", 2000, -650, "qb", "sa", "vdd", "vdd", "1u", "0.26u", "NAND of sa and q, stronger half")
-mos("pmos", "MBP2", 2200, -650, "qb", "q", "vdd", "vdd", "1u", "0.26u", "NAND of sa and q, stronger half")
-mos("nmos", "MBN1", 2000, -500, "qb", "sa", "nqb", "vss", "0.5u", "0.26u", "NAND of sa and q, series NMOS, long for low leakage")
-mos("nmos", "MBN2", 2000, -350, "nqb", "q", "vss", "vss", "0.5u", "0.26u", "NAND of sa and q, series NMOS, long for low leakage")
+mos("pmos", "MQP1", 1500, -650, "nq", "ra", "vdd", "vdd", "0.5u", "0.26u", "NOR of ra and qb, series PMOS, weaker half")
+mos("pmos", "MQP2", 1700, -650, "q", "qb", "nq", "vdd", "0.5u", "0.26u", "NOR of ra and qb, series PMOS, weaker half")
+mos("nmos", "MQN1", 1500, -500, "q", "ra", "vss", "vss", "1u", "0.26u", "NOR of ra and qb, stronger half")
+mos("nmos", "MQN2", 1500, -350, "q", "qb", "vss", "vss", "1u", "0.26u", "NOR of ra and qb, stronger half")
+mos("pmos", "MBP1", 2000, -650, "nqb", "rb", "vdd", "vdd", "1u", "0.26u", "NOR of rb and q, series PMOS, stronger half")
+mos("pmos", "MBP2", 2200, -650, "qb", "q", "nqb", "vdd", "1u", "0.26u", "NOR of rb and q, series PMOS, stronger half")
+mos("nmos", "MBN1", 2000, -500, "qb", "rb", "vss", "vss", "0.5u", "0.26u", "NOR of rb and q, long for low leakage")
+mos("nmos", "MBN2", 2000, -350, "qb", "q", "vss", "vss", "0.5u", "0.26u", "NOR of rb and q, long for low leakage")
 
 open(sys.argv[1], "w").write("\n".join(lines) + "\n")
