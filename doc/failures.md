@@ -365,3 +365,36 @@ We tried three orders of the Metal4 tracks, each extracted with `signoff extract
 3. As 2, with two empty tracks on each side of outa, clkb and outb. clkb coupled 2.0 fF to outa and 1.7 fF to outb.
 
 The third order is kept. The calibration testbench, whose comparator input is the open-loop output's full swing, calibrates as before with the comparator extracted (second order): at tt `signoff sim signoff/schwa.toml calibration --corner tt --samples 0` gave code 32, offset -0.093 mV, t_ready 2.023 ms and 5.71 uW. The row stays on the pending list. A fix needs the circuit, for example a pair whose gate charge does not swing with the strobe, and symmetric loads on outa and outb down to a fraction of a femtofarad.
+
+## Comparator offset from asymmetric wiring, and the redrawn comparator
+
+Hand runs of copies of the comparator testbench's run folders, sweeping the input in steps from -3 mV to +3 mV, showed what the first drawing lacked:
+
+- The extracted comparator had a systematic offset of -12.5 mV at tt, the same with inp on 200 Ohm as on 3.6 MOhm, so the wiring set it and not the kickback. Setting every mirrored pair of extracted coupling capacitors to its mean brought the trip point to +0.25 mV. Doing it for p1 and p2 alone, or for outa and outb alone, brought it within about 1 mV, and for sa and sb alone it did nothing. The largest differences were p1-tail 3.72 fF against p2-tail 2.69 fF, outb-p1 1.07 fF against outa-p2 0.24 fF, and outa-sa 1.36 fF against outb-sb 0.77 fF.
+- Each net's Metal4 track ran between its outermost drops. With the pair ABBA, p1's track spanned from M3 at the far left to M1B, and p2's from M2A to M4 at the far right, so drops of outb on the right crossed p1's track where no drop of outa crossed p2's. The clock inverter sat on the left only and the SR latch on the right only, and the track order gave mirrored nets different neighbours.
+- On the schematic at fast_hot the trip point sat at +6.5 mV to +7 mV, and at 0 mV with inp on 200 Ohm. The ADC load's off discharge switch and junctions leak about 1.8 nA at 85 C in the ff corner, which drops 6.6 mV across the testbench's 3.6 MOhm, so the pins never saw the intended level. In the amplifier the integrating second stage absorbs this current, so the drop belonged to the testbench.
+- The decisions between -0.9 mV and +0.4 mV at tt depended on the direction of the sweep. A copy with `.option reltol=1e-5 vntol=1e-8` gave one clean trip point at -0.25 mV, and a maximum step of 10 ns instead of 100 ns did not, so this was the simulator's integration error on nodes near 0.4 V, not hysteresis.
+
+The comparator was changed as follows:
+
+- The drawing is mirror-symmetric in its wiring as well as its devices. Every device sits in a mirrored slot about the pair's axis, its pads drop one micron outside the slot whatever its width, and both rings drop to their tracks at both corners. The clock inverter is two mirrored halves in parallel, and the SR latch's halves sit mirrored.
+- Mirrored nets with drops on both sides (outa and outb, p1 and p2, inp and inn, q and qb) run on neighbouring tracks of one extent between two vss shields. Nets with drops on one side only (sa and sb, ra and rb, nq and nqb) share one track split at the axis.
+- The pair's halves put tail on the pad nearer the axis for M2A and M2B and on the outer pad for M1A and M1B, so the drops of p1 and p2 are neighbours of each other, not of tail on one side and of the tail switch's vdd pad on the other.
+- A second inverter stage (MA2P, MA2N, MB2P, MB2N) drives the SR latch, which is now made of NOR halves with active-high inputs ra and rb, so the latch's state reaches outa and outb only through two gate-drain capacitances. The sense is unchanged (q high when inp is above inn).
+- The testbench takes an operating point with the comparator in reset and sets a series source (Vtrim) so that the pins sit at the intended level. It judges each decision against the pins' sign 0.5 us before the strobe and prints how far the pins sat from the intended level (pin_error_mv). It runs at reltol 1e-5 and vntol 1e-8.
+
+With these, the largest mirrored differences of the extracted coupling capacitors (`signoff extract signoff/schwa_comparator.toml schwa_comparator`) are 0.095 fF (p1-vss against p2-vss), 0.045 fF (inn-tail against inp-tail) and 0.042 fF (clkb-outa against clkb-outb). The unequal SR latch halves leave q-vss and qb-vss 5.1 fF apart, two inverter stages away from the latch. The area grew from 3383.5 um2 to 3744.5 um2.
+
+`signoff run signoff/schwa_comparator.toml -j 2` (commit a4a760a) gave SIGNOFF PASS, and `signoff sim signoff/schwa_comparator.toml comparator --schematic -j 2` at the five corners gave the schematic's figures:
+
+| Corner | Resolution, extracted (mV) | Resolution, schematic (mV) | Trip point, extracted (mV) | Trip point, schematic (mV) | Kickback, extracted (mV) | Pin error, extracted (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.55 | 0.4 | -0.50 to -0.45 | -0.40 to -0.35 | 1.59 | 0.007 |
+| slow_cold | 0.55 | 0.5 | -0.55 to -0.50 | -0.50 to -0.45 | 1.00 | 0.010 |
+| slow_hot | 0.55 | 0.4 | -0.55 to -0.50 | -0.40 to -0.35 | 1.07 | 0.011 |
+| fast_hot | 0.4 | 0.35 | -0.35 to -0.30 | -0.30 to -0.25 | 2.34 | 0.079 |
+| fast_hot_slow_passives | 0.3 | 0.3 | -0.25 to -0.20 | -0.25 to -0.20 | 1.93 | 0.086 |
+
+The trip points come from hand runs of copies of those run folders with the level swept from -1 mV to +1 mV in steps of 0.05 mV, the source trimmed as in the testbench. Every sweep had exactly one trip point. What remains is the kickback onto inp, which sits on the open-loop output's resistance while inn sits on 200 Ohm, and the layout adds at most 0.15 mV to it.
+
+A planted fault (tests/faults/comparator_inputs_swapped.patch) swaps the pair's gates in the schematic and the drawing alike. LVS still matches and the resolution row reads 99 mV, as the testbench's own known answer requires, and the second `signoff run signoff/schwa_comparator.toml -j 2` passed with it. With the redrawn comparator extracted, `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` gave code 32, offset -0.093 mV, pre-trim offset 0.113 mV, t_ready 2.023 ms and 5.69 uW to 5.71 uW over the five gains, as before. The calibration testbench was not run at the other corners or with mismatch.
