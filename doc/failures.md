@@ -350,3 +350,57 @@ The three whole-circuit testbenches now select KLU, which leaves a sixth of the 
 The bias testbench read its margins and leg currents through the bias block's instance names (MN1, MNC0 and the like). Magic's extraction numbers the drawn devices anew, so on the drawn bias those names are gone and the testbench could give no figure. It now reads copies of the measured devices, which stand in the testbench outside the IP on copies of the block's nodes. After the first operating point each copy node is set to the voltage of its original, and a second operating point reads each copy's vds less vdss and its drain current. On the schematic the copies give the instance reads to every printed digit (MF's margin 8.926 kT/q and MP1's current error -0.193% at tt, read both ways in one hand run of the bias testbench). The copies carry their own mismatch draw, so they read the nominal die, which is what the bias rows judge.
 
 The mirror's 4/10 units are now drawn as two 2/10 halves, placed symmetrically in one column, and MNC1 as two 1/1 halves either side of MNC0's centre. The narrower halves moved MN1's margin at tt from 5.16 to 5.00 kT/q and its current error at slow_cold from -0.72% to -1.24%. The smallest margin over the corners and the ibias range is unchanged (4.33 kT/q at fast_hot with 0.9 uA, MN0), from `signoff sim signoff/schwa.toml bias --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives -j 2`, before on commit b949192 with the schematic and after on commit 68d2be5 with the extracted bias.
+
+## Comparator resolution on the drawn layout
+
+The comparator was drawn by layout/schwa_comparator.tcl and given a testbench of its own (comparator testbench), which feeds inp through the open-loop output's source resistance (3.6 MOhm, the largest of the five corners) with the ADC load on it, and inn from vcm through 200 Ohm. Each side of the pair is now two halves of 0.5/0.5 placed ABBA about the tail switch, so the schematic has M1A, M1B, M2A and M2B in place of M1 and M2. The wire loads Cw1 to Cw10 are gone.
+
+The row asks for the smallest input decided right in both senses to be at most 1 mV. It is missed on the schematic at two corners and on the extracted layout at every corner:
+
+| Resolution (mV) | tt | slow_cold | slow_hot | fast_hot | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| Schematic | 0.9 | 0.75 | 0.55 | none up to 1.5 | none up to 1.5 |
+| Extracted, each of the three track orders below | none up to 1.5 | none up to 1.5 | none up to 1.5 | none up to 1.5 | none up to 1.5 |
+
+The schematic's figure is set by kickback. When the strobe rises, the tail node jumps from about 0.47 V to 1.03 V and p1 and p2 from 0 V to about 1 V within 20 ns, and the pair's gate charge moves inp by 0.85 mV at tt before the latch decides, while inn sits on 200 Ohm and does not move. This reads as an offset of the same size. On the extracted layout the latch decides the same way for both signs at every level, so the wiring adds an offset beyond 1.5 mV. Removing every extracted coupling capacitor of clk and clkb from a copy of the tt deck left all 22 levels wrong, so the clock wiring alone does not set it.
+
+We tried three orders of the Metal4 tracks, each extracted with `signoff extract signoff/schwa_comparator.toml schwa_comparator` and simulated with `signoff sim signoff/schwa_comparator.toml comparator`:
+
+1. Nets of one row at the ends, shared nets in the middle (outa outb clkb p1 p2). clkb coupled 4.7 fF to outb and 1.1 fF to outa, and 4.6 fF to p1 and 0.9 fF to p2.
+2. Each side of the latch and of the pair beside the same neighbour (outa clkb outb, p1 tail p2), with two empty tracks between the groups. clkb then coupled 5.4 fF to outa and 4.6 fF to outb.
+3. As 2, with two empty tracks on each side of outa, clkb and outb. clkb coupled 2.0 fF to outa and 1.7 fF to outb.
+
+The third order is kept. The calibration testbench, whose comparator input is the open-loop output's full swing, calibrates as before with the comparator extracted (second order): at tt `signoff sim signoff/schwa.toml calibration --corner tt --samples 0` gave code 32, offset -0.093 mV, t_ready 2.023 ms and 5.71 uW. The row went on the pending list until the redrawing below, which found the cause in the wiring's asymmetry and in the testbench's leakage drop.
+
+## Comparator offset from asymmetric wiring, and the redrawn comparator
+
+Hand runs of copies of the comparator testbench's run folders, sweeping the input in steps from -3 mV to +3 mV, showed what the first drawing lacked:
+
+- The extracted comparator had a systematic offset of -12.5 mV at tt, the same with inp on 200 Ohm as on 3.6 MOhm, so the wiring set it and not the kickback. Setting every mirrored pair of extracted coupling capacitors to its mean brought the trip point to +0.25 mV. Doing it for p1 and p2 alone, or for outa and outb alone, brought it within about 1 mV, and for sa and sb alone it did nothing. The largest differences were p1-tail 3.72 fF against p2-tail 2.69 fF, outb-p1 1.07 fF against outa-p2 0.24 fF, and outa-sa 1.36 fF against outb-sb 0.77 fF.
+- Each net's Metal4 track ran between its outermost drops. With the pair ABBA, p1's track spanned from M3 at the far left to M1B, and p2's from M2A to M4 at the far right, so drops of outb on the right crossed p1's track where no drop of outa crossed p2's. The clock inverter sat on the left only and the SR latch on the right only, and the track order gave mirrored nets different neighbours.
+- On the schematic at fast_hot the trip point sat at +6.5 mV to +7 mV, and at 0 mV with inp on 200 Ohm. The ADC load's off discharge switch and junctions leak about 1.8 nA at 85 C in the ff corner, which drops 6.6 mV across the testbench's 3.6 MOhm, so the pins never saw the intended level. In the amplifier the integrating second stage absorbs this current, so the drop belonged to the testbench.
+- The decisions between -0.9 mV and +0.4 mV at tt depended on the direction of the sweep. A copy with `.option reltol=1e-5 vntol=1e-8` gave one clean trip point at -0.25 mV, and a maximum step of 10 ns instead of 100 ns did not, so this was the simulator's integration error on nodes near 0.4 V, not hysteresis.
+
+The comparator was changed as follows:
+
+- The drawing is mirror-symmetric in its wiring as well as its devices. Every device sits in a mirrored slot about the pair's axis, its pads drop one micron outside the slot whatever its width, and both rings drop to their tracks at both corners. The clock inverter is two mirrored halves in parallel, and the SR latch's halves sit mirrored.
+- Mirrored nets with drops on both sides (outa and outb, p1 and p2, inp and inn, q and qb) run on neighbouring tracks of one extent between two vss shields. Nets with drops on one side only (sa and sb, ra and rb, nq and nqb) share one track split at the axis.
+- The pair's halves put tail on the pad nearer the axis for M2A and M2B and on the outer pad for M1A and M1B, so the drops of p1 and p2 are neighbours of each other, not of tail on one side and of the tail switch's vdd pad on the other.
+- A second inverter stage (MA2P, MA2N, MB2P, MB2N) drives the SR latch, which is now made of NOR halves with active-high inputs ra and rb, so the latch's state reaches outa and outb only through two gate-drain capacitances. The sense is unchanged (q high when inp is above inn).
+- The testbench takes an operating point with the comparator in reset and sets a series source (Vtrim) so that the pins sit at the intended level. It judges each decision against the pins' sign 0.5 us before the strobe and prints how far the pins sat from the intended level (pin_error_mv). It runs at reltol 1e-5 and vntol 1e-8.
+
+With these, the largest mirrored differences of the extracted coupling capacitors (`signoff extract signoff/schwa_comparator.toml schwa_comparator`) are 0.095 fF (p1-vss against p2-vss), 0.045 fF (inn-tail against inp-tail) and 0.042 fF (clkb-outa against clkb-outb). The unequal SR latch halves leave q-vss and qb-vss 5.1 fF apart, two inverter stages away from the latch. The area grew from 3383.5 um2 to 3744.5 um2.
+
+`signoff run signoff/schwa_comparator.toml -j 2` (commit a4a760a) gave SIGNOFF PASS, and `signoff sim signoff/schwa_comparator.toml comparator --schematic -j 2` at the five corners gave the schematic's figures:
+
+| Corner | Resolution, extracted (mV) | Resolution, schematic (mV) | Trip point, extracted (mV) | Trip point, schematic (mV) | Kickback, extracted (mV) | Pin error, extracted (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.55 | 0.4 | -0.50 to -0.45 | -0.40 to -0.35 | 1.59 | 0.007 |
+| slow_cold | 0.55 | 0.5 | -0.55 to -0.50 | -0.50 to -0.45 | 1.00 | 0.010 |
+| slow_hot | 0.55 | 0.4 | -0.55 to -0.50 | -0.40 to -0.35 | 1.07 | 0.011 |
+| fast_hot | 0.4 | 0.35 | -0.35 to -0.30 | -0.30 to -0.25 | 2.34 | 0.079 |
+| fast_hot_slow_passives | 0.3 | 0.3 | -0.25 to -0.20 | -0.25 to -0.20 | 1.93 | 0.086 |
+
+The trip points come from hand runs of copies of those run folders with the level swept from -1 mV to +1 mV in steps of 0.05 mV, the source trimmed as in the testbench. Every sweep had exactly one trip point. What remains is the kickback onto inp, which sits on the open-loop output's resistance while inn sits on 200 Ohm, and the layout adds at most 0.15 mV to it.
+
+A planted fault (tests/faults/comparator_inputs_swapped.patch) swaps the pair's gates in the schematic and the drawing alike. LVS still matches and the resolution row reads 99 mV, as the testbench's own known answer requires, and the second `signoff run signoff/schwa_comparator.toml -j 2` passed with it. With the redrawn comparator extracted, `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` gave code 32, offset -0.093 mV, pre-trim offset 0.113 mV, t_ready 2.023 ms and 5.69 uW to 5.71 uW over the five gains, as before. The calibration testbench was not run at the other corners or with mismatch.
