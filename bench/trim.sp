@@ -66,12 +66,25 @@ let code0_mv = trim[0]
 let code63_mv = trim[63]
 let steps = (trim[0,62] - trim[1,63]) / lsb_mv - 1
 let step_error_max = vecmax(abs(steps))
+
+* Code of the worst step, the upper code of the pair, so a step that lands
+* where the most significant units switch reads 32, 16 or 48.
+let step_error_code = 1
+let step = 0
+while step < 63
+  if abs(steps[step]) >= step_error_max
+    let step_error_code = step + 1
+    break
+  end
+  let step = step + 1
+end
 echo "lsb_mv = $&lsb_mv"
 echo "span_mv = $&span_mv"
 echo "code0_mv = $&code0_mv"
 echo "code63_mv = $&code63_mv"
 echo "mid_code_mv = $&mid"
 echo "step_error_max = $&step_error_max"
+echo "step_error_code = $&step_error_code"
 
 * HALF STEP AT CODE 31, SEARCH HIGH
 meas tran out_search find v(out) at=939.5e-6

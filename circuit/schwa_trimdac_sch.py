@@ -50,33 +50,45 @@ nmos("MNX", 40, 0, "x", "da", "vss", "vss", "2u", "160u")
 text(240, -560, "UNIT REFERENCE", 0.3)
 text(240, -520, "41 units at the units' drain level plus 8 diode units share the difference current")
 text(240, -500, "MLS lifts x one gate drop above nref, so the 41 stay saturated where nref is below 4 Ut")
-nmos("MR[40:0]", 280, 0, "x", "nref", "vss", "vss", "0.5u", "80u")
+nmos("MR[40:0]", 280, 0, "x", "nref", "vss", "vss", "1u", "80u")
 nmos("MLS", 280, -240, "x", "x", "nref", "vss", "1u", "40u")
-nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "0.5u", "80u")
+nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "1u", "80u")
 
 # UNITS
 text(640, -560, "DAC UNITS", 0.3)
-text(640, -520, "1 nA units, w/l 0.5u/80u: 40 um2 for about 2% current sigma at -40 C")
-for i, (name, group) in enumerate([("MU5[31:0]", "g5"), ("MU4[15:0]", "g4"), ("MU3[7:0]", "g3"),
-                                    ("MU2[3:0]", "g2"), ("MU1[1:0]", "g1"), ("MU0", "g0"), ("MUH", "gh")]):
-    nmos(name, 680 + 160 * i, 0, group, "nref", "vss", "vss", "0.5u", "80u")
+text(640, -520, "1 nA units, w/l 1u/80u: 80 um2 for about 1.6% current sigma at -40 C, against 2.4% at 0.5u")
+text(640, -500, "t5 and t4 steer three equal segments of 16 units, so a major step sets 16 units against 15")
+for i, (name, group) in enumerate([("MUT1[15:0]", "gt1"), ("MUT2[15:0]", "gt2"), ("MUT3[15:0]", "gt3"),
+                                    ("MU3[7:0]", "g3"), ("MU2[3:0]", "g2"), ("MU1[1:0]", "g1"), ("MU0", "g0"),
+                                    ("MUH", "gh")]):
+    nmos(name, 680 + 160 * i, 0, group, "nref", "vss", "vss", "1u", "80u")
 
 # STEERING SWITCHES
 text(640, -440, "STEERING SWITCHES", 0.3)
 text(640, -400, "minimum gate area because on-switch gate leakage feeds the group node at 85 C")
-groups = "g5,g4,g3,g2,g1,g0"
-nmos("MSA[5:0]", 680, -300, "ld1", "t5,t4,t3,t2,t1,t0", groups, "vss", "0.15u", "0.13u")
-nmos("MSB[5:0]", 840, -300, "ld2", "t5_b,t4_b,t3_b,t2_b,t1_b,t0_b", groups, "vss", "0.15u", "0.13u")
+groups = "gt3,gt2,gt1,g3,g2,g1,g0"
+nmos("MSA[6:0]", 680, -300, "ld1", "st3,t5,st1,t3,t2,t1,t0", groups, "vss", "0.15u", "0.13u")
+nmos("MSB[6:0]", 840, -300, "ld2", "st3_b,t5_b,st1_b,t3_b,t2_b,t1_b,t0_b", groups, "vss", "0.15u", "0.13u")
 nmos("MHA", 1000, -300, "ld2", "search", "gh", "vss", "0.15u", "0.13u")
 nmos("MHB", 1160, -300, "vdd", "search_b", "gh", "vss", "0.15u", "0.13u")
 text(640, -220, "half unit: on ld2 while search is high, else steered to vdd")
 
 # LOGIC INVERTERS
 text(1800, -560, "LOGIC INVERTERS", 0.3)
-ins = "t5,t4,t3,t2,t1,t0,search"
-outs = "t5_b,t4_b,t3_b,t2_b,t1_b,t0_b,search_b"
-pmos("MPI[6:0]", 1840, -420, outs, ins, "vdd", "vdd", "0.3u", "0.13u")
-nmos("MNI[6:0]", 1840, -300, outs, ins, "vss", "vss", "0.15u", "0.13u")
+ins = "t5,st1_b,st3_b,t3,t2,t1,t0,search"
+outs = "t5_b,st1,st3,t3_b,t2_b,t1_b,t0_b,search_b"
+pmos("MPI[7:0]", 1840, -420, outs, ins, "vdd", "vdd", "0.3u", "0.13u")
+nmos("MNI[7:0]", 1840, -300, outs, ins, "vss", "vss", "0.15u", "0.13u")
+
+# SEGMENT DECODER
+text(2200, -560, "SEGMENT DECODER", 0.3)
+text(2200, -520, "st1 = t5 or t4, st3 = t5 and t4; the middle segment follows t5 itself")
+pmos("MPO1", 2240, -420, "nor_mid", "t5", "vdd", "vdd", "0.3u", "0.13u")
+pmos("MPO2", 2400, -420, "st1_b", "t4", "nor_mid", "vdd", "0.3u", "0.13u")
+nmos("MNO[1:0]", 2240, -300, "st1_b", "t5,t4", "vss", "vss", "0.15u", "0.13u")
+pmos("MPD[1:0]", 2560, -420, "st3_b", "t5,t4", "vdd", "vdd", "0.3u", "0.13u")
+nmos("MND1", 2560, -300, "st3_b", "t5", "nand_mid", "vss", "0.15u", "0.13u")
+nmos("MND2", 2720, -300, "nand_mid", "t4", "vss", "vss", "0.15u", "0.13u")
 
 # DRIVE DIVIDER
 text(1800, -200, "DRIVE DIVIDER", 0.3)

@@ -1,6 +1,7 @@
 # DEVICE TABLE
 # group, model, w and l in um, count (each side for a matched pair), read from
-# the op-amp and trim DAC schematics. The 6-bit steering fixes the unit split.
+# the op-amp and trim DAC schematics. The steering fixes the unit split: three
+# segments of 16 for t5 and t4, then binary groups.
 set table {
     MT   sg13_lv_pmos 0.92 10   4
     MTC  sg13_lv_pmos 0.92 2    4
@@ -19,11 +20,11 @@ set table {
     MRAB sg13_lv_pmos 12   7    1
     MNAX sg13_lv_nmos 2    160  1
     MLS  sg13_lv_nmos 1    40   1
-    MR   sg13_lv_nmos 0.5  80   41
-    MRD  sg13_lv_nmos 0.5  80   8
-    MU   sg13_lv_nmos 0.5  80   64
-    MS   sg13_lv_nmos 0.15 0.13 21
-    MPI  sg13_lv_pmos 0.3  0.13 7
+    MR   sg13_lv_nmos 1    80   41
+    MRD  sg13_lv_nmos 1    80   8
+    MU   sg13_lv_nmos 1    80   64
+    MS   sg13_lv_nmos 0.15 0.13 28
+    MPI  sg13_lv_pmos 0.3  0.13 12
     RD   rhigh        0.5  135  10
     MF   sg13_lv_nmos 4    1    1
 }
@@ -346,9 +347,10 @@ lassign $row_span - mirror_x2 mirror_top
 # that come down from the unit array.
 set cursor [expr {$cursor + 7.0}]
 set items {MHB MS vdd search_b gh MHA MS gh search ld2}
-foreach {net bit} {g1 1 g0 0 g2 2 g3 3 g4 4 g5 5} {
-    set index [expr {5 - $bit}]
-    lappend items MSB$index MS ld2 t${bit}_b $net MSA$index MS $net t$bit ld1
+set index 0
+foreach {net select} {g1 t1 g0 t0 g2 t2 g3 t3 gt1 st1 gt3 st3 gt2 t5} {
+    lappend items MSB$index MS ld2 ${select}_b $net MSA$index MS $net $select ld1
+    incr index
 }
 row_group ptap_ring vss $items
 set switch_x1 [lindex $row_span 0]
@@ -358,11 +360,11 @@ set switch_x1 [lindex $row_span 0]
 # the supply tracks below: ld1 and ld2 on minimum-width Metal5 nearest the
 # rows, then one Metal4 level for each group. Coupling between ld1 and ld2
 # costs more phase margin than load to ground, so the wider steps keep ld2
-# away from ld1 and from g5, which the middle code puts on ld1.
+# away from ld1 and from gt2, which the middle code puts on ld1.
 set band_top [expr {max($pair_top, $mirror_top, [lindex $row_span 2]) + 1.2}]
 set upper {}
 set y $band_top
-foreach {net step} {ld2 2.4 ld1 1.2 g5 2.4 gh 1.2 g1 1.2 g0 1.2 g2 1.2 g3 1.2 g4 0} {
+foreach {net step} {ld2 2.4 ld1 1.2 gt2 2.4 gh 1.2 g1 1.2 g0 1.2 g2 1.2 g3 1.2 gt1 1.2 gt3 0} {
     lappend upper $net
     set level($net) $y
     set y [expr {$y + $step}]
@@ -375,24 +377,27 @@ foreach {net step} {ld2 2.4 ld1 1.2 g5 2.4 gh 1.2 g1 1.2 g0 1.2 g2 1.2 g3 1.2 g4
 # on the array's vertical axis, and the rows of each group are spread
 # symmetrically about the middle. The units of the left column have source
 # and drain swapped, so that both columns' drains face the channel. Both
-# columns share one ring for each block, whose top and bottom edges keep
-# every unit within LU.b of a tie.
+# columns share one ring for each of three blocks, whose top and bottom edges
+# keep every unit within LU.b of a tie. Three blocks of 19 rows split the
+# array symmetrically about its middle row.
 set lower {}
-foreach {group net rows} {MU g5 8 MU g4 4 MU g3 2 MU g2 1 MR x 10 MRD nref 2} {
+foreach {group net rows} {MU gt1 4 MU gt2 4 MU gt3 4 MU g3 2 MU g2 1 MR x 10 MRD nref 2} {
     for {set k 0} {$k < $rows} {incr k} {
         lappend lower [list [expr {($k + 0.5) / $rows}] $group $net $group $net]
     }
 }
 set lower [lmap one [lsort -real -index 0 $lower] {lrange $one 1 end}]
-set middle {{MU g1 MU g0} {MU gh MU g1} {MR x dummy nref}}
+# A row with two nets must have the left net's bus left of the right net's,
+# or their stubs overlap on Metal2.
+set middle {{MU gh MU g0} {MU g1 MU g1} {MR x dummy nref}}
 set rows [concat $lower $middle [lreverse $lower]]
-set blocks [list [lrange $rows 0 27] [lrange $rows 28 end]]
+set blocks [list [lrange $rows 0 18] [lrange $rows 19 37] [lrange $rows 38 end]]
 
-# g5, x and nref have a bus at each side of the channel, so that their rows
-# need no long stub beside the other groups' rows. g5, which the middle code
+# gt2, x and nref have a bus at each side of the channel, so that their rows
+# need no long stub beside the other groups' rows. gt2, which the middle code
 # puts on ld1, is kept a little further from the rest.
-set channel_nets {g5 x nref gh g1 g0 g2 g3 g4 nref x g5}
-set channel_gaps {1.35 0.85 0.85 0.85 0.85 0.85 0.85 0.85 0.85 0.85 1.35 0}
+set channel_nets {gt2 x nref gh g1 g0 g2 g3 gt1 gt3 nref x gt2}
+set channel_gaps {1.35 0.85 0.85 0.85 0.85 0.85 0.85 0.85 0.85 0.85 0.85 1.35 0}
 device trim_probe MR 0 0
 set unit_width [width trim_probe]
 select cell trim_probe
@@ -460,8 +465,9 @@ foreach block $blocks {
         foreach side {left right} group [list $left_group $right_group] net [list $left_net $right_net] {
             set size_group [expr {$group eq "dummy" ? "MR" : $group}]
             set inst [expr {$group eq "dummy" ? "trim_dummy[incr unit_count]" : "trim_unit[incr unit_count]"}]
-            device $inst $size_group [expr {$side eq "left" ? $left_x : $right_x}] $y
+            lassign [device $inst $size_group [expr {$side eq "left" ? $left_x : $right_x}] $y] ux1 uy1 ux2 uy2
             array_unit $inst $group $net $side [expr {$k == 0}]
+            if {$group ne "dummy"} { lappend centres($net) [expr {($ux1 + $ux2) / 2.0}] [expr {($uy1 + $uy2) / 2.0}] }
         }
         incr k
         set top [expr {$y + [height $inst]}]
@@ -473,6 +479,25 @@ foreach block $blocks {
 }
 foreach key [array names bus_top] { drop {*}$key $bus_top($key) }
 set array_right $ring_x2
+
+# GROUP CENTROIDS
+# Every group of more than one unit must be centred on the array, or the
+# script stops with no GDS. The single units and the odd reference unit can't be.
+set all [concat {*}[lmap net [array names centres] {set centres($net)}]]
+set xs [lmap {x y} $all {set x}]
+set ys [lmap {x y} $all {set y}]
+set array_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+set array_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+foreach net {gt1 gt2 gt3 g3 g2 g1 nref} {
+    set n [expr {[llength $centres($net)] / 2}]
+    set cx [expr {[tcl::mathop::+ {*}[lmap {x y} $centres($net) {set x}]] / $n - $array_x}]
+    set cy [expr {[tcl::mathop::+ {*}[lmap {x y} $centres($net) {set y}]] / $n - $array_y}]
+    puts "centroid $net: $n units, [format {%.3f %.3f} $cx $cy] um from the array's"
+    if {abs($cx) > 0.01 || abs($cy) > 0.01} {
+        puts stderr "group $net is off the array's centroid"
+        quit -noprompt
+    }
+}
 
 # TRIM DAC: SUBTRACTING MIRROR AND LEVEL SHIFT
 # Short enough to sit under the unit array.
@@ -506,11 +531,13 @@ tap RD_[expr {[count RD] - 1}] R2 foot
 # TRIM DAC: REPLICA AND INVERTERS
 row_group nwell_ring tail_r {MRA MRAB da vcm tail_r MRB MRAB x vdiv tail_r}
 row_group nwell_ring vdd {MRT MRT rt pbias vdd MRTC MRTC tail_r pcas rt
-    MPI0 MPI t5_b t5 vdd MPI1 MPI t4_b t4 vdd MPI2 MPI t3_b t3 vdd MPI3 MPI t2_b t2 vdd
-    MPI4 MPI t1_b t1 vdd MPI5 MPI t0_b t0 vdd MPI6 MPI search_b search vdd}
+    MPI0 MPI t5_b t5 vdd MPI1 MPI st1 st1_b vdd MPI2 MPI st3 st3_b vdd MPI3 MPI t3_b t3 vdd
+    MPI4 MPI t2_b t2 vdd MPI5 MPI t1_b t1 vdd MPI6 MPI t0_b t0 vdd MPI7 MPI search_b search vdd
+    MPO1 MPI nor_mid t5 vdd MPO2 MPI st1_b t4 nor_mid MPD0 MPI st3_b t4 vdd MPD1 MPI st3_b t5 vdd}
 row_group ptap_ring vss {MF MF foot da vss
-    MNI0 MS t5_b t5 vss MNI1 MS t4_b t4 vss MNI2 MS t3_b t3 vss MNI3 MS t2_b t2 vss
-    MNI4 MS t1_b t1 vss MNI5 MS t0_b t0 vss MNI6 MS search_b search vss}
+    MNI0 MS t5_b t5 vss MNI1 MS st1 st1_b vss MNI2 MS st3 st3_b vss MNI3 MS t3_b t3 vss
+    MNI4 MS t2_b t2 vss MNI5 MS t1_b t1 vss MNI6 MS t0_b t0 vss MNI7 MS search_b search vss
+    MNO0 MS st1_b t4 vss MNO1 MS st1_b t5 vss MND1 MS st3_b t5 nand_mid MND2 MS nand_mid t4 vss}
 
 # TRACKS
 select top cell

@@ -8,16 +8,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LSB = 0.4
 HALF = 0.2
 PRINTED = ("lsb_mv", "code_kept", "offset_kept_mv", "offset_cold_mv", "offset_room_mv", "offset_hot_mv",
-           "drift_cold_mv", "drift_hot_mv", "drift_mv")
+           "drift_cold_mv", "drift_hot_mv", "drift_mv", "step_error_max", "step_error_code")
 
 
-def run_bench(tmp_path, offset, cold, hot):
-    """The trim testbench on a stub core with a known offset, step and drift."""
+def run_bench(tmp_path, offset, cold, hot, bump_a=(1, 0.0), bump_b=(2, 0.0)):
+    """The trim testbench on a stub core with a known offset, step, drift and two longer steps."""
     title, *body = (ROOT / "bench" / "trim.sp").read_text().splitlines()
     body = [line for line in body if not line.startswith(".include $ROOT")]
     deck = [title,
             ".param vdd = 1.2 vcm = 0.4 ibias = 1e-6",
             f".param offset_mv = {offset} cold_mv = {cold} hot_mv = {hot} lsb_mv = {LSB} half_mv = {HALF}",
+            f".param bump_a_code = {bump_a[0]} bump_a_mv = {bump_a[1]} bump_b_code = {bump_b[0]} bump_b_mv = {bump_b[1]}",
             ".temp 27",
             (ROOT / "tests" / "cases" / "trim_stub.spice").read_text(),
             *body]
@@ -51,3 +52,14 @@ def test_search_rounds_with_the_half_step(tmp_path):
     figures = run_bench(tmp_path, -0.3, 0.0, 0.0)
     assert figures["code_kept"] == 31
     assert figures["offset_room_mv"] == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("bump_a, bump_b, code", [((16, 0.2), (32, 0.1), 16), ((32, 0.1), (48, -0.2), 48),
+                                                  ((5, -0.16), (60, 0.12), 5)])
+def test_largest_step_error_and_its_code_in_either_order(tmp_path, bump_a, bump_b, code):
+    figures = run_bench(tmp_path, 0.5, 0.0, 0.0, bump_a, bump_b)
+    lsb = LSB + (bump_a[1] + bump_b[1]) / 63
+    worst = max(abs((LSB + bump) / lsb - 1) for bump in (0.0, bump_a[1], bump_b[1]))
+    assert figures["lsb_mv"] == pytest.approx(lsb, abs=1e-4)
+    assert figures["step_error_max"] == pytest.approx(worst, abs=2e-3)
+    assert figures["step_error_code"] == code

@@ -344,3 +344,28 @@ The first drawing of the core placed the input capacitor right of Rz, and LVS fo
 With the core and the ladder drawn, one calibration run at tt took about 150 s to 250 s of analysis, and the 45 runs of the calibration rows took three quarters of CI. The extraction gives every rhigh and rppd strip a floating body node (82 in all), and the time went into Sparse 1.3 factoring the coupling capacitors around them, not into more time points (README, "Resistor bodies in the extraction and run time"). The operating point, taken with the supply up and en low, needed gmin stepping at every corner and ngspice's transient fallback at slow_cold, because the powered-down circuit leaves many nodes held only by leakage. More Newton iterations (itl1 1000), a pivot tolerance of 1e-20 and a nodeset on the comparator's SR latch each cleared some slow_cold seeds and not others, in operating-point runs of the deck (the first two at the five corners and the 20 slow_cold seeds, the nodeset at four seeds).
 
 The three whole-circuit testbenches now select KLU, which leaves a sixth of the fill-ins, and start from a supply ramp with en low, so every node starts at zero and the operating point is found directly. The gain windows are 60 us instead of 100 us. One run at tt takes 74.6 s instead of 153.6 s (hand runs on this machine, deck of commit b81fb5d before), and the 45 calibration runs of a whole `signoff sim signoff/schwa.toml calibration` gave their figures with no stepping or fallback note.
+
+## Trim steps uneven where the most significant units switch
+
+The trim testbench gave a largest step error of 0.386 LSB over the 20 gated seeds at slow_cold, and a draw outside the gated seeds had reached 0.80 LSB, with one seed calibrated a full step from zero where the rounding should leave half a step. The trim rows judge only the mean step and the span, so none caught it. We ran 40 seeds on the extracted core (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold --samples 40 -j 2` on commit b949192; seeds 21 to 40 are never run by the rows) and read every step from the logs:
+
+| Step error, sigma over 40 seeds | tt | slow_cold | Units that change |
+|---|---|---|---|
+| Code 31 to 32 | 0.146 LSB | 0.185 LSB | 63 |
+| Codes 15 to 16 and 47 to 48 | 0.094 LSB | 0.121 LSB | 31 |
+| Codes 7 to 8, 23 to 24, ... | 0.086 LSB | 0.110 LSB | 15 |
+| Odd codes (g0 alone) | 0.022 LSB | 0.028 LSB | 1 |
+| Nominal die, largest step | 0.018 LSB | 0.026 LSB | |
+
+The error grows with the square root of the number of units that change, for a unit current sigma near 2.0% at tt and 2.4% at slow_cold. That is the kit's mismatch on a 0.5/80 unit in weak inversion (3.9 mV um of threshold over 40 um2 is 0.62 mV, times gm/Id of about 31 /V at 27 C and 40 /V at -40 C, with 4 nm of width sigma adding 0.8%). The nominal die's steps are within 0.026 LSB, so the steering switches, the two drain levels and the replica's gm add nothing that shows, and the replica only scales every step together. The largest error sat at code 32 in 18 of the 40 seeds at slow_cold, and reached 0.415 LSB (seed 38). Placement would change none of these figures, because the simulated mismatch has no gradient.
+
+We changed two things in the trim DAC. t5 and t4 now steer three equal segments of 16 units through a small decoder (st1 = t5 or t4, the middle segment on t5, st3 = t5 and t4) inside the DAC, so a major step sets 16 units against 15 instead of 32 against 31. Every unit, reference unit and diode unit is 1/80 instead of 0.5/80, for a unit sigma near 1.3% at tt and 1.6% at slow_cold. The logic's interface is unchanged. The same 40-seed run on the new extracted core gives:
+
+| Largest step error | tt, seeds 1 to 20 | tt, seeds 21 to 40 | slow_cold, seeds 1 to 20 | slow_cold, seeds 21 to 40 |
+|---|---|---|---|---|
+| Before | 0.302 (code 32) | 0.331 (code 32) | 0.386 (code 32) | 0.415 (code 32) |
+| After | 0.202 (code 16) | 0.166 (code 16) | 0.257 (code 16) | 0.202 (code 16) |
+
+The step at code 32 now has a sigma of 0.057 LSB at tt and 0.072 LSB at slow_cold. The trim step at tt moved from 0.437 mV to 0.442 mV and the span at slow_cold from 12.93 mV to 13.04 mV. The unit array has three ring blocks of 19 rows instead of two, so that every unit stays within LU.b of a tie, and the core grew from 131,962 um2 to 147,476 um2. Each group of more than one unit has its centroid on the array's, which the drawing script now checks before it writes the GDS.
+
+Note that the seeds are a new draw of every device after the change, because the extracted netlist's order moved, so the codes and offsets of a seed before and after are not comparable one by one.
