@@ -58,7 +58,7 @@ C {lab_pin.sym} 60 0 0 0 {name=p38 lab=vss}
 T {UNIT REFERENCE} 240 -560 0 0 0 0.3 0.3 {}
 T {41 units at the units' drain level plus 8 diode units share the difference current} 240 -520 0 0 0 0.2 0.2 {}
 T {MLS lifts x one gate drop above nref, so the 41 stay saturated where nref is below 4 Ut} 240 -500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MR[40:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MR[40:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=p39 lab=x}
 C {lab_pin.sym} 260 0 0 0 {name=p40 lab=nref}
 C {lab_pin.sym} 300 30 0 0 {name=p41 lab=vss}
@@ -68,50 +68,50 @@ C {lab_pin.sym} 300 -270 0 0 {name=p43 lab=x}
 C {lab_pin.sym} 260 -240 0 0 {name=p44 lab=x}
 C {lab_pin.sym} 300 -210 0 0 {name=p45 lab=nref}
 C {lab_pin.sym} 300 -240 0 0 {name=p46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MRD[7:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MRD[7:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=p47 lab=nref}
 C {lab_pin.sym} 460 0 0 0 {name=p48 lab=nref}
 C {lab_pin.sym} 500 30 0 0 {name=p49 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=p50 lab=vss}
 T {DAC UNITS} 640 -560 0 0 0 0.3 0.3 {}
-T {1 nA units, w/l 1u/80u: 80 um2 for about 1.6% current sigma at -40 C, against 2.4% at 0.5u} 640 -520 0 0 0 0.2 0.2 {}
+T {1 nA units, w/l 0.5u/80u: 40 um2 for about 2.4% current sigma at -40 C; 1u/80u raised the step 6% at fast_hot} 640 -520 0 0 0 0.2 0.2 {}
 T {t5 and t4 steer three equal segments of 16 units, so a major step sets 16 units against 15} 640 -500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MUT1[15:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MUT1[15:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=p51 lab=gt1}
 C {lab_pin.sym} 660 0 0 0 {name=p52 lab=nref}
 C {lab_pin.sym} 700 30 0 0 {name=p53 lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=p54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MUT2[15:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MUT2[15:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=p55 lab=gt2}
 C {lab_pin.sym} 820 0 0 0 {name=p56 lab=nref}
 C {lab_pin.sym} 860 30 0 0 {name=p57 lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=p58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MUT3[15:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MUT3[15:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=p59 lab=gt3}
 C {lab_pin.sym} 980 0 0 0 {name=p60 lab=nref}
 C {lab_pin.sym} 1020 30 0 0 {name=p61 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=p62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MU3[7:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MU3[7:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 0 {name=p63 lab=g3}
 C {lab_pin.sym} 1140 0 0 0 {name=p64 lab=nref}
 C {lab_pin.sym} 1180 30 0 0 {name=p65 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=p66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MU2[3:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MU2[3:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -30 0 0 {name=p67 lab=g2}
 C {lab_pin.sym} 1300 0 0 0 {name=p68 lab=nref}
 C {lab_pin.sym} 1340 30 0 0 {name=p69 lab=vss}
 C {lab_pin.sym} 1340 0 0 0 {name=p70 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=MU1[1:0] l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=MU1[1:0] l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=p71 lab=g1}
 C {lab_pin.sym} 1460 0 0 0 {name=p72 lab=nref}
 C {lab_pin.sym} 1500 30 0 0 {name=p73 lab=vss}
 C {lab_pin.sym} 1500 0 0 0 {name=p74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MU0 l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MU0 l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 0 {name=p75 lab=g0}
 C {lab_pin.sym} 1620 0 0 0 {name=p76 lab=nref}
 C {lab_pin.sym} 1660 30 0 0 {name=p77 lab=vss}
 C {lab_pin.sym} 1660 0 0 0 {name=p78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MUH l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MUH l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=p79 lab=gh}
 C {lab_pin.sym} 1780 0 0 0 {name=p80 lab=nref}
 C {lab_pin.sym} 1820 30 0 0 {name=p81 lab=vss}

@@ -50,18 +50,18 @@ nmos("MNX", 40, 0, "x", "da", "vss", "vss", "2u", "160u")
 text(240, -560, "UNIT REFERENCE", 0.3)
 text(240, -520, "41 units at the units' drain level plus 8 diode units share the difference current")
 text(240, -500, "MLS lifts x one gate drop above nref, so the 41 stay saturated where nref is below 4 Ut")
-nmos("MR[40:0]", 280, 0, "x", "nref", "vss", "vss", "1u", "80u")
+nmos("MR[40:0]", 280, 0, "x", "nref", "vss", "vss", "0.5u", "80u")
 nmos("MLS", 280, -240, "x", "x", "nref", "vss", "1u", "40u")
-nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "1u", "80u")
+nmos("MRD[7:0]", 480, 0, "nref", "nref", "vss", "vss", "0.5u", "80u")
 
 # UNITS
 text(640, -560, "DAC UNITS", 0.3)
-text(640, -520, "1 nA units, w/l 1u/80u: 80 um2 for about 1.6% current sigma at -40 C, against 2.4% at 0.5u")
+text(640, -520, "1 nA units, w/l 0.5u/80u: 40 um2 for about 2.4% current sigma at -40 C; 1u/80u raised the step 6% at fast_hot")
 text(640, -500, "t5 and t4 steer three equal segments of 16 units, so a major step sets 16 units against 15")
 for i, (name, group) in enumerate([("MUT1[15:0]", "gt1"), ("MUT2[15:0]", "gt2"), ("MUT3[15:0]", "gt3"),
                                     ("MU3[7:0]", "g3"), ("MU2[3:0]", "g2"), ("MU1[1:0]", "g1"), ("MU0", "g0"),
                                     ("MUH", "gh")]):
-    nmos(name, 680 + 160 * i, 0, group, "nref", "vss", "vss", "1u", "80u")
+    nmos(name, 680 + 160 * i, 0, group, "nref", "vss", "vss", "0.5u", "80u")
 
 # STEERING SWITCHES
 text(640, -440, "STEERING SWITCHES", 0.3)

@@ -20,9 +20,9 @@ set table {
     MRAB sg13_lv_pmos 12   7    1
     MNAX sg13_lv_nmos 2    160  1
     MLS  sg13_lv_nmos 1    40   1
-    MR   sg13_lv_nmos 1    80   41
-    MRD  sg13_lv_nmos 1    80   8
-    MU   sg13_lv_nmos 1    80   64
+    MR   sg13_lv_nmos 0.5  80   41
+    MRD  sg13_lv_nmos 0.5  80   8
+    MU   sg13_lv_nmos 0.5  80   64
     MS   sg13_lv_nmos 0.15 0.13 28
     MPI  sg13_lv_pmos 0.3  0.13 12
     RD   rhigh        0.5  135  10

@@ -347,7 +347,7 @@ The three whole-circuit testbenches now select KLU, which leaves a sixth of the 
 
 ## Trim steps uneven where the most significant units switch
 
-The trim testbench gave a largest step error of 0.386 LSB over the 20 gated seeds at slow_cold, and a draw outside the gated seeds had reached 0.80 LSB, with one seed calibrated a full step from zero where the rounding should leave half a step. The trim rows judge only the mean step and the span, so none caught it. We ran 40 seeds on the extracted core (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold --samples 40 -j 2` on commit b949192; seeds 21 to 40 are never run by the rows) and read every step from the logs:
+The trim testbench gave a largest step error of 0.386 LSB over the 20 gated seeds at slow_cold, and a draw outside the gated seeds had reached 0.80 LSB, with one seed calibrated a full step from zero where the rounding should leave half a step. The trim rows judge only the mean step and the span, so none caught it. We ran 40 seeds on the extracted core (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold --samples 40 -j 2` on commit b949192; the rows never run seeds 21 to 40) and read every step from the logs:
 
 | Step error, sigma over 40 seeds | tt | slow_cold | Units that change |
 |---|---|---|---|
@@ -357,15 +357,18 @@ The trim testbench gave a largest step error of 0.386 LSB over the 20 gated seed
 | Odd codes (g0 alone) | 0.022 LSB | 0.028 LSB | 1 |
 | Nominal die, largest step | 0.018 LSB | 0.026 LSB | |
 
-The error grows with the square root of the number of units that change, for a unit current sigma near 2.0% at tt and 2.4% at slow_cold. That is the kit's mismatch on a 0.5/80 unit in weak inversion (3.9 mV um of threshold over 40 um2 is 0.62 mV, times gm/Id of about 31 /V at 27 C and 40 /V at -40 C, with 4 nm of width sigma adding 0.8%). The nominal die's steps are within 0.026 LSB, so the steering switches, the two drain levels and the replica's gm add nothing that shows, and the replica only scales every step together. The largest error sat at code 32 in 18 of the 40 seeds at slow_cold, and reached 0.415 LSB (seed 38). Placement would change none of these figures, because the simulated mismatch has no gradient.
+The error grows with the square root of the number of units that change, for a unit current sigma near 2.0% at tt and 2.4% at slow_cold. That is the kit's mismatch on a 0.5/80 unit in weak inversion (3.9 mV um of threshold over 40 um2 is 0.62 mV, times gm/Id of about 31 /V at 27 C and 40 /V at -40 C, with 4 nm of width sigma adding 0.8%). The nominal die's steps are within 0.026 LSB, so the steering switches, the two drain levels and the replica's gm add nothing that shows, and the replica only scales every step together. The largest error sat at code 32 in 18 of the 40 seeds at slow_cold. Placement would change none of these figures, because the simulated mismatch has no gradient.
 
-We changed two things in the trim DAC. t5 and t4 now steer three equal segments of 16 units through a small decoder (st1 = t5 or t4, the middle segment on t5, st3 = t5 and t4) inside the DAC, so a major step sets 16 units against 15 instead of 32 against 31. Every unit, reference unit and diode unit is 1/80 instead of 0.5/80, for a unit sigma near 1.3% at tt and 1.6% at slow_cold. The logic's interface is unchanged. The same 40-seed run on the new extracted core gives:
+t5 and t4 now steer three equal segments of 16 units through a small decoder inside the DAC (st1 = t5 or t4, the middle segment on t5, st3 = t5 and t4), so a major step sets 16 units against 15 instead of 32 against 31. The logic's interface is unchanged. The unit array has three ring blocks of 19 rows, split symmetrically about its middle row, and the drawing script checks that every group of more than one unit has its centroid on the array's before it writes the GDS. The same 40-seed run on the new extracted core gives:
 
 | Largest step error | tt, seeds 1 to 20 | tt, seeds 21 to 40 | slow_cold, seeds 1 to 20 | slow_cold, seeds 21 to 40 |
 |---|---|---|---|---|
 | Before | 0.302 (code 32) | 0.331 (code 32) | 0.386 (code 32) | 0.415 (code 32) |
-| After | 0.202 (code 16) | 0.166 (code 16) | 0.257 (code 16) | 0.202 (code 16) |
+| Segments of 16, 1/80 units | 0.202 (code 16) | 0.166 (code 16) | 0.257 (code 16) | 0.202 (code 16) |
+| Segments of 16, 0.5/80 units (kept) | 0.204 (code 32) | 0.358 (code 16) | 0.276 (code 32) | 0.495 (code 16) |
 
-The step at code 32 now has a sigma of 0.057 LSB at tt and 0.072 LSB at slow_cold. The trim step at tt moved from 0.437 mV to 0.442 mV and the span at slow_cold from 12.93 mV to 13.04 mV. The unit array has three ring blocks of 19 rows instead of two, so that every unit stays within LU.b of a tie, and the core grew from 131,962 um2 to 147,476 um2. Each group of more than one unit has its centroid on the array's, which the drawing script now checks before it writes the GDS.
+The step at code 32 has a sigma of 0.102 LSB at tt and 0.131 LSB at slow_cold with the kept design. Seed 26 at slow_cold is the worst of the wider draw: its three major steps are -0.335, -0.495 and -0.434 LSB, because the 15 lower units that each major step sets against a segment run high together.
 
-Note that the seeds are a new draw of every device after the change, because the extracted netlist's order moved, so the codes and offsets of a seed before and after are not comparable one by one.
+The 1/80 units (twice the area) gave the lowest errors but raised the trim step at the hot corners, to 0.503 mV at fast_hot and 0.506 mV at fast_hot_slow_passives against 0.475 mV and 0.478 mV with 0.5/80 units, which misses the trim step row's 0.5 mV (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives --samples 0 -j 2`, both designs). The step at tt rose by 1.2% and at slow_cold by 0.8%, and a hand run of the tt deck at 85 C showed 7.3% more step than at 27 C, against 5.1% with the narrow units. We did not find the cause in the time, so the units stay 0.5/80. A wider unit with the reference count raised to bring the hot step back is the next step, and must be checked against the span at slow_cold (12.37 mV at its lowest seed now).
+
+Note that the seeds are a new draw of every device after each change, because the extracted netlist's device order moved, so a seed's codes and offsets before and after are not comparable one by one.
