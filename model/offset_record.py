@@ -62,15 +62,25 @@ def seeds(spec, corner):
 
 # DRAWS
 
+# The four lower bits steer binary groups of 1 to 8 units. The two upper bits
+# steer three segments of 16 units as a thermometer code: code 16 m and up puts
+# segments 1 to m on ld1.
+WEIGHTS = np.array([1.0, 2.0, 4.0, 8.0, 16.0, 16.0, 16.0])
+
+
+def steering(codes):
+    """Which groups each code puts on ld1, as 0 or 1, lower bits first."""
+    binary = (codes[:, None] >> np.arange(4)) & 1
+    segments = (codes[:, None] >> 4) >= np.arange(1, 4)
+    return np.hstack([binary, segments]).astype(float)
+
+
 def draw(rng, systematic, sigma_pre, sigma_unit, lsb, half_ratio):
-    """One die: its untrimmed offset, its trim transfer with each binary group's own
+    """One die: its untrimmed offset, its trim transfer with each group's own
     current error, and the search's result. Volts."""
     offset = systematic + rng.normal(0, sigma_pre)
-    weights = 2.0 ** np.arange(6)
-    groups = weights * (1 + rng.normal(0, sigma_unit / np.sqrt(weights)))
-    codes = np.arange(64)
-    bits = (codes[:, None] >> np.arange(6)) & 1
-    trim = -lsb * ((bits - 0.5) * groups).sum(axis=1)
+    groups = WEIGHTS * (1 + rng.normal(0, sigma_unit / np.sqrt(WEIGHTS)))
+    trim = -lsb * ((steering(np.arange(64)) - 0.5) * groups).sum(axis=1)
     half = lsb * half_ratio * (1 + rng.normal(0, sigma_unit))
     code, residual = model.search(offset, trim, half)
     return offset, code, residual

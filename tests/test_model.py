@@ -81,6 +81,16 @@ def test_search_rounds_to_the_nearest_code():
         assert code == min(range(64), key=lambda c: abs(offset + trim[c]))
 
 
+def test_trim_groups_follow_the_drawn_steering():
+    import offset_record
+    import numpy as np
+    steering = offset_record.steering(np.array([15, 16, 31, 32, 47, 48]))
+    assert (steering @ offset_record.WEIGHTS).tolist() == [15, 16, 31, 32, 47, 48]
+    # a major step moves one 16-unit segment against the 15 lower units
+    assert steering[1, 4:].tolist() == [1, 0, 0] and steering[3, 4:].tolist() == [1, 1, 0]
+    assert steering[5, 4:].tolist() == [1, 1, 1] and steering[4, :4].tolist() == [1, 1, 1, 1]
+
+
 # OPERATING-POINT FILES
 
 def test_reads_an_operating_point():
