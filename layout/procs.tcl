@@ -53,6 +53,7 @@ proc device {inst group x y {params {}}} {
     }
     select cell $inst
     set bbox($inst) [box values]
+    set ::bare($inst) [expr {[lsearch -exact $params viasrc] >= 0}]
     select clear
     if {$model eq "rhigh"} { lappend ::rhigh_boxes {*}$bbox($inst) }
     return $bbox($inst)
@@ -77,6 +78,91 @@ proc guard_ring {x1 y1 x2 y2} {
 proc well_ring {x1 y1 x2 y2} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     sg13g2::nwell_draw
+}
+
+# WIRING
+# A pad reaches its drop by a stub sideways and a gate by a strap up from its
+# top contact. Devices drawn without the generator's vias, and short ones,
+# whose generated Metal2 pads would sit closer than M2.b allows, are wired on
+# Metal1; the rest on Metal2.
+proc on_metal1 {inst} { return [expr {$::bare($inst) || [height $inst] < 1.2}] }
+
+proc stub {inst term net xr} {
+    lassign [pin $inst $term] x y
+    if {[on_metal1 $inst]} {
+        set reach [expr {$xr < $x ? 0.13 : -0.13}]
+        rect metal1 [expr {min($x + $reach, $xr)}] [expr {$y - 0.08}] [expr {max($x + $reach, $xr)}] [expr {$y + 0.08}]
+        via 1 $xr $y
+    } else {
+        rect metal2 [expr {min($x, $xr)}] [expr {$y - 0.1}] [expr {max($x, $xr)}] [expr {$y + 0.1}]
+    }
+    via 2 $xr $y
+    drop $net $xr $y
+}
+
+proc gate {inst net} {
+    lassign [pin $inst G] x y
+    set lift [expr {$y + 0.75}]
+    if {[on_metal1 $inst]} {
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $lift
+        via 1 $x $lift
+    } else {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $lift
+    }
+    via 2 $x $lift
+    drop $net $x $lift
+}
+
+# drain drop on the left, gate drop at the middle, source drop on the right
+proc wire {inst d g s} {
+    lassign $::bbox($inst) x1 y1 x2 y2
+    stub $inst D $d [expr {$x1 - 1.0}]
+    gate $inst $g
+    stub $inst S $s [expr {$x2 + 1.0}]
+}
+
+# Metal1 straps that tie a dummy's gate rows to its drain and source
+proc tie {inst} {
+    lassign [pin $inst D] dx dy
+    lassign [pin $inst S] sx sy
+    lassign [pin $inst G] gx gy
+    rect metal1 [expr {$dx - 0.15}] [expr {$dy - 0.1}] [expr {$dx + 0.45}] [expr {$gy + 0.105}]
+    rect metal1 [expr {$sx - 0.45}] [expr {$sy - 0.1}] [expr {$sx + 0.15}] [expr {$gy + 0.105}]
+}
+
+proc ring_drop {net x y} {
+    stack 1 3 $x $y
+    drop $net $x $y
+}
+
+# SINGLE-DEVICE ROWS
+# Devices drawn without the generator's vias stand in one row inside a ring,
+# each wired by wire, with the ring's drop at its lower left corner. The row
+# starts at the global cursor, which then moves past the ring by space.
+set row_gap 3.2
+set row_margin 2.4
+set row_base 2.0
+proc row {kind net items {space 4.0}} {
+    global cursor row_gap row_margin row_base
+    set x [expr {$cursor + $row_margin}]
+    set top $row_base
+    foreach {inst group d g s} $items {
+        device $inst $group $x $row_base {botc 0 viasrc 0 viadrn 0 viagate 0}
+        wire $inst $d $g $s
+        lassign $::bbox($inst) x1 y1 x2 y2
+        set x [expr {$x2 + $row_gap}]
+        set top [expr {max($top, $y2)}]
+    }
+    set x2 [expr {$x - $row_gap + $row_margin}]
+    set y2 [expr {$top + 2.0}]
+    if {$kind eq "well"} {
+        well_ring $cursor [expr {$row_base - 2.0}] $x2 $y2
+    } else {
+        guard_ring $cursor [expr {$row_base - 2.0}] $x2 $y2
+    }
+    ring_drop $net $cursor [expr {$row_base - 2.0}]
+    set cursor [expr {$x2 + $space}]
+    return $y2
 }
 
 # GDS AND RESISTOR IMPLANTS

@@ -21,45 +21,7 @@ foreach {group model w l} $table {
 source layout/procs.tcl
 new_cell schwa_bias
 
-# DROPS
 # Every net has one Metal4 track below the cells, reached by Metal3 drops.
-# Devices drawn without the generator's vias are wired on Metal1.
-set bare {}
-
-proc stub {inst term net xr} {
-    lassign [pin $inst $term] x y
-    if {$inst in $::bare} {
-        set reach [expr {$xr < $x ? 0.13 : -0.13}]
-        rect metal1 [expr {min($x + $reach, $xr)}] [expr {$y - 0.08}] [expr {max($x + $reach, $xr)}] [expr {$y + 0.08}]
-        via 1 $xr $y
-    } else {
-        rect metal2 [expr {min($x, $xr)}] [expr {$y - 0.1}] [expr {max($x, $xr)}] [expr {$y + 0.1}]
-    }
-    via 2 $xr $y
-    drop $net $xr $y
-}
-
-proc gate {inst net} {
-    lassign [pin $inst G] x y
-    set lift [expr {$y + 0.75}]
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $lift
-    stack 1 3 $x $lift
-    drop $net $x $lift
-}
-
-# Metal1 straps that tie a dummy's gate rows to its drain and source
-proc tie {inst} {
-    lassign [pin $inst D] dx dy
-    lassign [pin $inst S] sx sy
-    lassign [pin $inst G] gx gy
-    rect metal1 [expr {$dx - 0.15}] [expr {$dy - 0.1}] [expr {$dx + 0.45}] [expr {$gy + 0.105}]
-    rect metal1 [expr {$sx - 0.45}] [expr {$sy - 0.1}] [expr {$sx + 0.15}] [expr {$gy + 0.105}]
-}
-
-proc ring_drop {net x y} {
-    stack 1 3 $x $y
-    drop $net $x $y
-}
 
 # COLUMN OF DEVICES SHARING GATE ROWS
 # Neighbours overlap by one gate-contact row, so every gate in a column is one
@@ -102,39 +64,7 @@ proc place_column {x y list} {
     return [list $top $items]
 }
 
-# ROW OF SINGLE DEVICES
-# One row of devices in a ring, drain drop left, gate drop above and source
-# drop right of each, all on Metal1. The ring's own drop is at its lower left
-# corner.
-set gap 3.2
-set margin 2.4
 set base 2.0
-proc row {kind net items} {
-    global cursor gap margin base
-    set x [expr {$cursor + $margin}]
-    set top $base
-    foreach {inst group d g s} $items {
-        device $inst $group $x $base {botc 0 viasrc 0 viadrn 0 viagate 0}
-        lappend ::bare $inst
-        lassign $::bbox($inst) x1 y1 x2 y2
-        stub $inst D $d [expr {$x1 - 1.0}]
-        gate $inst $g
-        stub $inst S $s [expr {$x2 + 1.0}]
-        set x [expr {$x2 + $gap}]
-        set top [expr {max($top, $y2)}]
-    }
-    set x2 [expr {$x - $gap + $margin}]
-    set y2 [expr {$top + 2.0}]
-    if {$kind eq "well"} {
-        well_ring $cursor [expr {$base - 2.0}] $x2 $y2
-    } else {
-        guard_ring $cursor [expr {$base - 2.0}] $x2 $y2
-    }
-    ring_drop $net $cursor [expr {$base - 2.0}]
-    set cursor [expr {$x2 + 6.0}]
-    return $y2
-}
-
 set cursor 0.0
 
 # MIRROR
@@ -211,7 +141,7 @@ set well_top [row well vdd {
 # Above the PMOS row, shifted so that no drop of its own runs beside one of
 # the PMOS row's.
 set cursor [expr {$row_x + 5.0}]
-set base [expr {$well_top + 4.0}]
+set row_base [expr {$well_top + 4.0}]
 row guard vss {
     MB MB cascode_gate cascode_gate vss
     MS3 MSN ibias en_b vss

@@ -25,25 +25,10 @@ new_cell schwa_comparator
 
 
 # WIRING
-# Every device is wired on Metal1 with the generator's vias left out, as the
-# ladder's switches are. A pad goes sideways to its drop, the gate up or down
-# from its contact row.
-proc stub {inst term net xr} {
-    lassign [pin $inst $term] x y
-    set reach [expr {$xr < $x ? 0.13 : -0.13}]
-    rect metal1 [expr {min($x + $reach, $xr)}] [expr {$y - 0.08}] [expr {max($x + $reach, $xr)}] [expr {$y + 0.08}]
-    stack 1 3 $xr $y
-    drop $net $xr $y
-}
+# Every device is drawn without the generator's vias, so the shared stub and
+# gate procedures wire it on Metal1.
 
-proc gate {inst net} {
-    lassign [pin $inst G] x y
-    set lift [expr {$y + 0.75}]
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $lift
-    stack 1 3 $x $lift
-    drop $net $x $lift
-}
-
+# width of a device before it is placed
 proc probe_width {group} {
     device probe $group 0 0 {botc 0 viasrc 0 viadrn 0 viagate 0}
     set w [width probe]

@@ -44,54 +44,6 @@ new_cell schwa_core
 # Every net has one Metal4 track below the cells. A pin reaches it by a Metal3
 # drop straight down, so drops of different nets must never share an x.
 
-proc small {inst} { return [expr {[height $inst] < 1.2}] }
-
-# source or drain pad: a stub sideways to the drop, on Metal2 or, for a
-# minimum device, on Metal1
-proc stub {inst term net xr} {
-    lassign [pin $inst $term] x y
-    if {[small $inst]} {
-        set reach [expr {$xr < $x ? 0.13 : -0.13}]
-        rect metal1 [expr {min($x + $reach, $xr)}] [expr {$y - 0.08}] [expr {max($x + $reach, $xr)}] [expr {$y + 0.08}]
-        via 1 $xr $y
-    } else {
-        rect metal2 [expr {min($x, $xr)}] [expr {$y - 0.1}] [expr {max($x, $xr)}] [expr {$y + 0.1}]
-    }
-    via 2 $xr $y
-    drop $net $xr $y
-}
-
-# gate: a strap up from the top gate contact, clear of the source and drain pads
-proc gate {inst net} {
-    lassign [pin $inst G] x y
-    set lift [expr {$y + 0.75}]
-    if {[small $inst]} {
-        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $lift
-        via 1 $x $lift
-    } else {
-        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $lift
-    }
-    via 2 $x $lift
-    drop $net $x $lift
-}
-
-# row device: drain drop on the left, gate drop at the middle, source drop on the right
-proc wire {inst d g s} {
-    lassign $::bbox($inst) x1 y1 x2 y2
-    stub $inst D $d [expr {$x1 - 1.0}]
-    gate $inst $g
-    stub $inst S $s [expr {$x2 + 1.0}]
-}
-
-# Metal1 straps that tie a dummy's gate rows to its drain and source
-proc tie {inst} {
-    lassign [pin $inst D] dx dy
-    lassign [pin $inst S] sx sy
-    lassign [pin $inst G] gx gy
-    rect metal1 [expr {$dx - 0.15}] [expr {$dy - 0.1}] [expr {$dx + 0.45}] [expr {$gy + 0.105}]
-    rect metal1 [expr {$sx - 0.45}] [expr {$sy - 0.1}] [expr {$sx + 0.15}] [expr {$gy + 0.105}]
-}
-
 proc tie_drain {inst} { tie_end $inst D }
 
 # D is the left end and S the right end of a device as drawn
@@ -116,11 +68,6 @@ proc ptap_ring {net x1 y1 x2 y2 {tap {}}} {
 proc nwell_ring {net x1 y1 x2 y2} {
     well_ring $x1 $y1 $x2 $y2
     ring_drop $net $x1 $y1
-}
-
-proc ring_drop {net x y} {
-    stack 1 3 $x $y
-    drop $net $x $y
 }
 
 # ROW OF SINGLE DEVICES

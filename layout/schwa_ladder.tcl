@@ -78,57 +78,8 @@ proc strip_x {p} { return [expr {$::x0 + $::pitch * ($p + 1)}] }
 
 # DROPS AND TRACKS
 # Every net below the array has one Metal4 track. Pins reach it by Metal3
-# drops, the switches' from below and the array's from above.
-
-# Switches are wired on Metal1: the generator's vias on a short device leave
-# its gate and drain pads on Metal2 closer than M2.b allows.
-proc stub {inst term net xr} {
-    lassign [pin $inst $term] x y
-    set reach [expr {$xr < $x ? 0.13 : -0.13}]
-    rect metal1 [expr {min($x + $reach, $xr)}] [expr {$y - 0.08}] [expr {max($x + $reach, $xr)}] [expr {$y + 0.08}]
-    stack 1 3 $xr $y
-    drop $net $xr $y
-}
-
-proc gate {inst net} {
-    lassign [pin $inst G] x y
-    set lift [expr {$y + 0.75}]
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $lift
-    stack 1 3 $x $lift
-    drop $net $x $lift
-}
-
-# SWITCH ROWS
-# One row of single devices in a ring, drain drop left, gate drop above and
-# source drop right of each. The ring's own drop is at its lower left corner.
-set gap 3.2
-set margin 2.4
-set base 2.0
-proc row {kind net items} {
-    global cursor gap margin base
-    set x [expr {$cursor + $margin}]
-    set top $base
-    foreach {inst group d g s} $items {
-        device $inst $group $x $base {botc 0 viasrc 0 viadrn 0 viagate 0}
-        lassign $::bbox($inst) x1 y1 x2 y2
-        stub $inst D $d [expr {$x1 - 1.0}]
-        gate $inst $g
-        stub $inst S $s [expr {$x2 + 1.0}]
-        set x [expr {$x2 + $gap}]
-        set top [expr {max($top, $y2)}]
-    }
-    set x2 [expr {$x - $gap + $margin}]
-    set y2 [expr {$top + 2.0}]
-    if {$kind eq "well"} {
-        well_ring $cursor [expr {$base - 2.0}] $x2 $y2
-    } else {
-        guard_ring $cursor [expr {$base - 2.0}] $x2 $y2
-    }
-    stack 1 3 $cursor [expr {$base - 2.0}]
-    drop $net $cursor [expr {$base - 2.0}]
-    set cursor [expr {$x2 + 4.0}]
-    return $y2
-}
+# drops, the switches' from below and the array's from above. The switches
+# are drawn without the generator's vias and wired on Metal1.
 
 # LEAD CAPACITOR
 # It sits under the left end of the array among the taps' drops. The top
