@@ -51,11 +51,11 @@ proc place {inst group xc y half left g right} {
 }
 
 # ROWS
-# A row is centred on the pair's axis at x = 0. The centre device, if any,
+# A mirrored row is centred on the pair's axis at x = 0. The centre device, if any,
 # sits on the axis, and each slot after it holds a mirrored pair of devices
 # {inst group inner gate outer} placed outward, the inner net on the pad
 # nearer the axis.
-proc row {y gap centre slots} {
+proc mirrored_row {y gap centre slots} {
     set edge [expr {-$gap / 2.0}]
     if {[llength $centre]} {
         lassign $centre inst group d g s
@@ -86,7 +86,7 @@ proc row {y gap centre slots} {
 # latch and the clock inverter, each as a mirrored pair about the axis. The
 # SR latch's halves differ in width on purpose (see the schematic).
 set nmos_base 2.0
-lassign [row $nmos_base $nmos_gap {} {
+lassign [mirrored_row $nmos_base $nmos_gap {} {
     {{M5 M56 vss outb outa} {M6 M56 vss outa outb}}
     {{MR3 MR outa clkb vss} {MR4 MR outb clkb vss}}
     {{MR1 MR vss clkb p1} {MR2 MR vss clkb p2}}
@@ -125,7 +125,7 @@ set zone_top $track(vdd)
 # clock inverter. The dummies are tied to vdd on every terminal, so LVS
 # drops them.
 set pmos_base [expr {$zone_top + 2.5 + 2.0}]
-lassign [row $pmos_base $gap {MT MT tail clkb vdd} {
+lassign [mirrored_row $pmos_base $gap {MT MT tail clkb vdd} {
     {{M2A M12 tail inn p2} {M2B M12 tail inn p2}}
     {{M1A M12 p1 inp tail} {M1B M12 p1 inp tail}}
     {{pair_dummya M12 vdd vdd vdd} {pair_dummyb M12 vdd vdd vdd}}

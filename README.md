@@ -2,7 +2,7 @@
 
 Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws under 6 uW. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
 
-A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
+A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. Its two upper bits steer three equal segments of 16 units, so no step sets more than 16 units against 15. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
 
 ```
            sin --[TG]--+                                 vdd    ibias (1 uA in)
@@ -136,7 +136,7 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | Command | What it does |
 |---|---|
 | `make calibration` | installs the Python packages, builds the netlists and the co-simulated logic, and runs the whole circuit's calibration testbench at tt, printing its figures |
-| `make test` | the same set-up and the drawn cells' GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the drawn cells, `signoff run signoff/schwa_core.toml`, `signoff run signoff/schwa_ladder.toml` and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
+| `make test` | the same set-up and the drawn cells' GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the drawn cells, the four drawn cells' own configurations (`signoff run signoff/schwa_core.toml`, and schwa_ladder, schwa_bias and schwa_comparator alike) and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
 
 `signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn cells' DRC and LVS, extracts them, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
 
@@ -186,13 +186,13 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 | Folder | Contents |
 |---|---|
 | circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
-| layout/ | the Magic scripts that draw schwa_core and schwa_ladder, and their shared drawing procedures |
+| layout/ | the Magic scripts that draw schwa_core, schwa_ladder, schwa_bias and schwa_comparator, and their shared drawing procedures |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
 | model/ | the Python model of errors and noise, its testbench command, and the offset record |
 | flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints and timing script |
-| bench/ | one ngspice testbench per figure group, the ADC load, the calibration figures script, the start-up testbench's logic wrapper, and the logic's Verilator testbench and Icarus reset test (bench/logic/) |
+| bench/ | one ngspice testbench per figure group, the includes they share (the ADC load, the ibias source, the calibration testbenches' inputs), the calibration figures script, the start-up testbench's logic wrapper, and the logic's Verilator testbench and Icarus reset test (bench/logic/) |
 | checks/ | own scripts for the kit's LU.b and wide-metal spacing rules |
-| signoff/ | the sign-off configurations (whole circuit, drawn core, drawn ladder, and the crossings outside CI), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (whole circuit, the four drawn cells with their shared corners, and the crossings outside CI), the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the op-amp pre-sizing, the design notes, the crossings table, the offset record and the plot scripts |
 | tests/ | unit tests of the measurement code, the model and the kit-rule scripts, their own inputs (tests/cases/), and the planted faults |
 
