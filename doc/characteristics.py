@@ -54,6 +54,7 @@ MISMATCH_ROWS = [
     ("trim_step_mismatch", "Trim step", ("tt", "slow_cold")),
     ("trim_span_mismatch", "Trim span each side of mid code", ("tt", "slow_cold")),
     ("drift_after_trim_mismatch", "Offset drift at the 27 C code, -40 C and 85 C", ("tt",)),
+    ("trim_step_error", "Largest trim step error, abs(step/lsb - 1)", ("tt", "slow_cold")),
 ]
 
 
