@@ -506,3 +506,54 @@ the CI run on a clean clone of commit c7b5145.
      - calibration analysis time at tt: 153.6 s before (hand run), 74.6 s
        after (hand run) and 90.5 s in the CI run with eight runs at once;
        no stepping or fallback note in the 45 calibration runs
+   * - G6
+     - On a 20-seed draw outside the gated seeds, at slow_cold, one seed
+       with a pre-trim offset of -0.04 mV ended calibration at +0.400 mV,
+       a full step where the half-unit rounding leaves half a step, and
+       the trim testbench gave a largest step error of 0.80 LSB (0.42 LSB
+       on the gated seeds). The error grows with the square root of the
+       units that change, so it is largest at code 32, where 32 units
+       switched against 31.
+     - degrades (offset against the plan's budget)
+     - The two upper bits steer three equal segments of 16 units through a
+       decoder inside the trim DAC, so no step sets more than 16 units
+       against 15, and the core was redrawn with the segments in three
+       ring blocks whose centroids the drawing script checks. Units of
+       twice the area lowered the error further but raised the trim step
+       above 0.5 mV at the hot corners, so the units stay 0.5/80.
+     - own stretch rows trim_step_error (20 seeds, tt and slow_cold):
+       0.377 LSB at worst (slow_cold, seed 15) and offset_rounded (same
+       seeds, within 0.3 mV): 0.194 mV at worst (tt, seed 13), in the CI
+       run on a clean clone of commit f23d19e; 0.495 LSB at slow_cold on
+       the wider draw of seeds 21 to 40 (Design failures, "Trim steps
+       uneven where the most significant units switch")
+
+Drawing the bias and the comparator
+-----------------------------------
+
+Drawing the last two analog blocks brought up cases that no row had judged
+before. Each is written up under Design failures.
+
+- The first drawn comparator had a systematic offset of -12.5 mV at tt from
+  unequal coupling of its mirrored nets, which no schematic run can show.
+  The redrawn comparator is mirror-symmetric in its wiring as well as its
+  devices, and its own row (comparator_resolution, at most 1 mV, every
+  corner) reads 0.55 mV at worst on the extracted cell.
+- The comparator testbench's ADC load leaks about 1.8 nA at fast_hot, which
+  dropped 6.6 mV across the 3.6 MOhm source and moved the pins away from the
+  intended level. The testbench now trims its source from an operating point
+  and prints the pins' error (under 0.09 mV at every corner).
+- At the default tolerances, decisions near the trip point depended on the
+  direction of the sweep. This was the simulator's integration error, and
+  the comparator testbench runs at reltol 1e-5 and vntol 1e-8.
+- Magic's extraction renumbers the drawn bias block's devices, so the bias
+  testbench reads its margins from copies of the measured devices outside
+  the IP, set to the extracted nodes' voltages. The margins on the drawn bias
+  are 4.66 kT/q at fast_hot and 4.33 kT/q at fast_hot with 0.9 uA.
+- With the four blocks extracted, the phase margin at gain 1 fell from
+  62.4 deg to 58.8 deg at fast_hot, and the gain margin at slow_cold with
+  the ADC switch open rose from 14.4 dB to 18.0 dB (CI runs of commits
+  c7b5145 and f23d19e). Every stability row still holds, the smallest
+  being 57.1 deg with 100 kOhm on sin. The runs do not separate the
+  redrawn core's trim units on the mirror nodes from the extracted
+  comparator's load on out.

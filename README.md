@@ -25,70 +25,75 @@ A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose 
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit c7b5145 (`bash .ci/run` with an empty HOME, 19.9 minutes on 8 cores), which ended green with all three configurations SIGNOFF PASS: the core's and the ladder's (DRC, LVS, extraction, their own rows and a layout fault each) and the main one (every binding row at the five corners, the model and logic rows, the own rows, and three planted faults). The datasheet takes its figures from the same run. The drawn core (op-amp and trim DAC) and the drawn ladder are simulated from their extracted netlists with wiring capacitance, and the bias and comparator from their schematics, which is why signoff labels the main configuration's rows "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold. Every testbench feeds ibias from a cascoded PMOS source (see Port conditions).
+Every figure below is from the CI run on a clean clone of commit f23d19e (`bash .ci/run` with an empty HOME, 25.8 minutes on 8 cores), which ended green with all five configurations SIGNOFF PASS: the core's, the ladder's, the bias block's and the comparator's (DRC, LVS, extraction, their own rows and a layout fault each) and the main one (every binding row at the five corners, the model and logic rows, the own rows, and three planted faults). The datasheet takes its figures from the same run. All four analog blocks (the core with the op-amp and the trim DAC, the ladder, the bias and the comparator) are simulated from their extracted netlists with wiring capacitance. The kit's standard-cell buffers between the logic and the analog blocks are simulated from the kit's SPICE netlist, so signoff labels the rows of the whole-circuit testbenches (calibration, calibration_range, startup, sampling) "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The mismatch rows run 20 fixed seeds at tt and slow_cold. Every testbench feeds ibias from a cascoded PMOS source (see Port conditions).
 
 | Figure | Limit | Worst | Where | Testbench |
 |---|---|---|---|---|
 | Calibration done and out within 0.1% at gain 16, from en | at most 2.5 ms | 2.031 ms (tt 2.023 ms) | slow_cold | calibration |
-| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.71 uW | tt | calibration |
+| Power, whole circuit, each of the five gains | at most 10 uW (stretch 6 uW) | 5.70 uW | tt | calibration |
 | Loop gain at gain 1, ladder loading | at least 70 dB | 75.2 dB | fast_hot | loop |
-| Phase margin, gain 1 | at least 55 deg | 62.4 deg | fast_hot | loop |
-| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 85.1 deg (gain 2) | fast_hot | loop |
-| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.183 MHz | slow_hot | loop |
-| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.210 MHz | slow_hot | core_loop |
-| Offset after calibration, nominal die | within 1 mV | -0.302 mV | fast_hot_slow_passives | calibration |
-| Offset after calibration, 20 seeds | within 1 mV | -0.192 mV | slow_cold, seed 8 | calibration |
-| Pre-trim offset, sigma of 20 seeds | reported | 0.95 mV | tt | calibration |
+| Phase margin, gain 1 | at least 55 deg | 58.8 deg | fast_hot | loop |
+| Phase margin, gains 2, 4, 8, 16 | at least 55 deg | 82.3 deg (gain 2) | fast_hot | loop |
+| GBW, abs(T) f at 100 kHz | at least 1 MHz | 1.175 MHz | slow_hot | loop |
+| GBW of the core alone at unity gain (core configuration) | at least 1 MHz | 1.204 MHz | slow_hot | core_loop |
+| Offset after calibration, nominal die | within 1 mV | -0.299 mV | fast_hot_slow_passives | calibration |
+| Offset after calibration, 20 seeds | within 1 mV | 0.194 mV | tt, seed 13 | calibration |
+| Pre-trim offset, sigma of 20 seeds | reported | 1.02 mV | tt | calibration |
 | Gain error at gain 16 | within 1% | -0.31% | fast_hot | gain |
-| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 176.8 nV/rtHz (missed) | slow_hot | noise |
+| Input noise at 10 kHz, gain 16, from .noise (stretch) | at most 150 nV/rtHz | 176.9 nV/rtHz (missed) | slow_hot | noise |
 | Ladder resistance, extracted (main and ladder configurations) | at least 4 MOhm | 4.55 MOhm | fast_hot | ladder |
-| Trim span each side of mid code | at least 12 mV | 12.93 mV | slow_cold | trim |
-| Trim step | 0.3 mV to 0.5 mV | 0.478 mV (tt 0.436) | fast_hot_slow_passives | trim |
-| Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +7.7% | fast_hot_slow_passives | model |
+| Trim span each side of mid code | at least 12 mV | 12.92 mV | slow_cold | trim |
+| Trim step | 0.3 mV to 0.5 mV | 0.478 mV (tt 0.437) | fast_hot_slow_passives | trim |
+| Model GBW, gm1/(2 pi Cc), against the transistors | within 20% | +8.1% | fast_hot_slow_passives | model |
 | gm2/gm1 at the operating point | at least 10 | 11.44 | slow_cold | model |
 | RTL testbench failures | 0 | 0 | | rtl |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | rtl |
 | Router, antenna and DRC violations of the logic's flow | 0 | 0 | | flow |
 | Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold) | | flow |
-| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.397 mV to 0.446 mV | tt, slow_cold | trim |
-| Trim span, 20 seeds (own row) | at least 12 mV | 12.50 mV | slow_cold, seed 1 | trim |
-| Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.51% | tt, seed 16 | calibration |
+| Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.399 mV to 0.451 mV | tt, slow_cold | trim |
+| Trim span, 20 seeds (own row) | at least 12 mV | 12.54 mV | slow_cold, seed 19 | trim |
+| Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.38% | tt, seed 7 | calibration |
 | Larger of the gain-16 and gain-2 tap ratio errors, 20 seeds, extracted ladder (own row) | within 0.6% | +0.40% | tt, seed 15 | ladder |
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V (own row) | at least 55 deg | 62.2 deg | fast_hot, 0.6 V | loop |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V (own row) | at least 55 deg | 82.0 deg | fast_hot, 0.15 V | loop |
-| Gain margin, gains 1, 2 and 16, ADC switch closed and open (own row) | at least 10 dB | 14.4 dB | slow_cold, gain 1, open | loop |
-| Phase margin, gains 1, 2 and 16, ADC switch open (own row) | at least 55 deg | 83.9 deg | fast_hot, gain 1 | loop |
-| Phase margin, gains 1 and 2, 100 kOhm on sin (own row) | at least 55 deg | 60.5 deg | fast_hot, gain 1 | loop |
-| Phase margin, gain 1, 1 MOhm on sin (own stretch row) | at least 55 deg | 62.6 deg | fast_hot | loop |
-| GBW, ibias 0.9 uA and 1.1 uA (own row) | at least 1 MHz | 1.081 MHz | slow_hot, 0.9 uA | loop |
-| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA (own row) | at least 55 deg | 61.8 deg | fast_hot, gain 1, 0.9 uA | loop |
-| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA (own row) | at least 10 dB | 12.96 dB | slow_cold, gain 1, open, 1.1 uA | loop |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V (own row) | at least 55 deg | 58.7 deg | fast_hot, 0.6 V | loop |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V (own row) | at least 55 deg | 79.6 deg | fast_hot, 0.15 V | loop |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open (own row) | at least 10 dB | 18.0 dB | slow_cold, gain 1, open | loop |
+| Phase margin, gains 1, 2 and 16, ADC switch open (own row) | at least 55 deg | 80.1 deg | fast_hot, gain 1 | loop |
+| Phase margin, gains 1 and 2, 100 kOhm on sin (own row) | at least 55 deg | 57.1 deg | fast_hot, gain 1 | loop |
+| Phase margin, gain 1, 1 MOhm on sin (own stretch row) | at least 55 deg | 59.1 deg | fast_hot | loop |
+| GBW, ibias 0.9 uA and 1.1 uA (own row) | at least 1 MHz | 1.073 MHz | slow_hot, 0.9 uA | loop |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA (own row) | at least 55 deg | 58.2 deg | fast_hot, gain 1, 0.9 uA | loop |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA (own row) | at least 10 dB | 16.5 dB | slow_cold, gain 1, open, 1.1 uA | loop |
 | Bias block's smallest margin above saturation (own row) | at least 4 kT/q | 4.66 kT/q | fast_hot | bias |
 | The same, ibias 0.9 uA and 1.1 uA (own row) | at least 4 kT/q | 4.33 kT/q | fast_hot, 0.9 uA | bias |
 | vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA (own row) | at least 0.4 V | 0.420 V | slow_cold, 1.1 uA | bias |
 | Trim step, ibias 0.9 uA and 1.1 uA (own row) | 0.3 mV to 0.5 mV | 0.404 mV to 0.479 mV | slow_cold, fast_hot_slow_passives | trim |
 | Trim span, ibias 0.9 uA and 1.1 uA (own row) | at least 12 mV | 12.72 mV | slow_cold, 0.9 uA | trim |
+| Smallest input the comparator decides in both senses, drawn comparator alone (comparator configuration) | at most 1 mV | 0.55 mV | tt, slow_cold, slow_hot | comparator |
+| Bias block's smallest margin above saturation, drawn bias alone (bias configuration) | at least 4 kT/q | 4.66 kT/q | fast_hot | bias |
+| Largest trim step error, 20 seeds (own stretch row) | at most 0.5 LSB | 0.377 LSB | slow_cold, seed 15 | trim |
+| Offset after calibration, 20 seeds (own stretch row) | within 0.3 mV | 0.194 mV | tt, seed 13 | calibration |
 | Gains not delivered at their code (own row) | 0 | 0 | every corner | calibration |
-| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | -0.301 mV | fast_hot_slow_passives, -10 mV | calibration_range |
-| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | -0.302 mV | fast_hot_slow_passives | startup |
+| Offset after calibration with -10 mV and +10 mV injected (own row) | within 1 mV | -0.300 mV | fast_hot_slow_passives, -10 mV | calibration_range |
+| Offset after calibration from a supply ramp, logic starting away from reset (own row) | within 1 mV | -0.299 mV | fast_hot_slow_passives | startup |
 | Offset drift at the 27 C code, to -40 C and to 85 C (own stretch row) | at most 0.5 mV | 0.178 mV | tt, nominal | trim |
-| The same, 20 seeds (own stretch row) | at most 0.5 mV | 0.453 mV | tt, seed 8 | trim |
-| Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.3 us | slow_cold | overload |
+| The same, 20 seeds (own stretch row) | at most 0.5 mV | 0.562 mV (missed) | tt, seed 20 | trim |
+| Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.4 us | slow_cold | overload |
 | Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 28.4 us (missed, gain 16) | slow_cold | sampling |
 | Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.142 V | tt, gain 16 | signal_range |
 | vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.452 V (missed, gain 1) | slow_cold | signal_range |
 
-Three stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
+Four stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
 
-- Input noise at gain 16 is 176.8 nV/rtHz at slow_hot, 173.3 at fast_hot_slow_passives, 168.5 at fast_hot and 151.0 at tt (133.9 at slow_cold). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm. The pair cut to a third of its gate area for the margin with a high-impedance source and the smaller mirror that holds the drift after trim added flicker noise (from 164.3 nV/rtHz at slow_hot before).
+- Input noise at gain 16 is 176.9 nV/rtHz at slow_hot, 173.4 at fast_hot_slow_passives, 168.6 at fast_hot and 151.1 at tt (134.0 at slow_cold). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm. The pair cut to a third of its gate area for the margin with a high-impedance source and the smaller mirror that holds the drift after trim added flicker noise (from 164.3 nV/rtHz at slow_hot before).
 - At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.38 V at tt and 0.45 V at slow_cold.
-- Acquisition at gain 16 takes 28.4 us at slow_cold, 25.25 us at slow_hot and 25.12 us at fast_hot_slow_passives, over the 25 us goal. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"), and over 5 sizes again after the loop was rebalanced ("Acquisition at gain 16 after the loop was rebalanced"). It was 22.2 us before the ladder was rebuilt.
+- Acquisition at gain 16 takes 28.4 us at slow_cold, 25.09 us at slow_hot and 25.01 us at fast_hot_slow_passives, over the 25 us goal. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"), and over 5 sizes again after the loop was rebalanced ("Acquisition at gain 16 after the loop was rebalanced"). It was 22.2 us before the ladder was rebuilt.
+- The offset drift at the 27 C code over the 20 seeds reaches 0.562 mV at seed 20 (at most 0.5 mV), a die whose pre-trim offset is only 2.2 mV and whose drift runs linearly from -0.56 mV at -40 C to +0.55 mV at 85 C. The seeds draw other dies since the trim DAC, the bias and the comparator were redrawn (seed 8 gave 0.453 mV, the worst before, and gives 0.266 mV now), and no attempt on the mismatch part of the drift has been made yet.
 
-The offset after calibration on the nominal die is largest at fast_hot_slow_passives (-0.30 mV), beyond the half step of 0.24 mV that the rounding leaves, with a pre-trim sigma of 0.95 mV over the 20 seeds at tt, against 0.36 mV before the pair and the mirror were made smaller.
+The offset after calibration on the nominal die is largest at fast_hot_slow_passives (-0.30 mV). Most of it is the rounding: the trim step there is 0.478 mV, and the search keeps code 32, at which the trim testbench reads -0.238 mV in the follower configuration that the search uses, against a half step of 0.241 mV. The rest, about 0.06 mV, lies between that configuration and gain 16, where the gain testbench at code 32 reads -0.299 mV referred to the input (-0.091 mV at tt). The pre-trim sigma over the 20 seeds at tt is 1.02 mV.
 
-The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 6.1% to 7.7% above the transistors at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
+The model (model/schwa_model.py) reads the core's operating point at each corner and compares its GBW with the loop testbench's in the same deck. Its GBW is 6.7% to 8.1% above the transistors at every corner (the datasheet has the whole table). The offset record (`make offset-record`, outside CI) runs 1000 model draws at tt and slow_cold against the 20 transistor seeds, and the datasheet shows its histogram.
 
-One calibration run at tt took 90.5 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`), and the 45 calibration runs 75 s to 92 s each. At tt the search settled on code 32. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
+One calibration run at tt took 96.1 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`), and the 45 calibration runs 87 s to 112 s each. At tt the search settled on code 32. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
 
@@ -113,13 +118,23 @@ Two more 20-seed draws of the calibration testbench at tt, run outside CI on the
 
 ### Layout
 
-The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators (about 130,000 um2). The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. `make rules` runs the project's own LU.b and wide-metal spacing scripts on its GDS (no violation in the CI run).
+The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators (731 um by 202 um, 147,476 um2 in the CI run). The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel, in three ring blocks for the three 16-unit segments. The script checks that every group of more than one unit has its centroid on the array's before it writes the GDS. `make rules` runs the project's own LU.b and wide-metal spacing scripts on every drawn GDS (no violation in the CI run).
 
 ![schwa_core layout](doc/schwa_core_layout.png)
 
-The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,894 um2 in the CI run). Its 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, and a dummy strip at each end has both heads on the guard ring. The joints that cross the array are nested in bands above and below the strips. Each tap (n1, n2, n4, n8 and out) leaves its strip's head on a wire of its own, apart from the bar that carries the ladder current. The switches, their inverters and the lead capacitor sit under the array. Both scripts take their drawing procedures from layout/procs.tcl, and `make rules` runs the LU.b and wide-metal spacing scripts on both GDS files.
+The ladder is drawn by layout/schwa_ladder.tcl (187 um by 214 um, 39,941 um2 in the CI run). Its 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, and a dummy strip at each end has both heads on the guard ring. The joints that cross the array are nested in bands above and below the strips. Each tap (n1, n2, n4, n8 and out) leaves its strip's head on a wire of its own, apart from the bar that carries the ladder current. The switches, their inverters and the lead capacitor sit under the array.
 
 ![schwa_ladder layout](doc/schwa_ladder_layout.png)
+
+The bias is drawn by layout/schwa_bias.tcl (157 um by 87 um, 13,698 um2). The mirror devices of the reference and output legs stand in columns that share one poly gate row, every leg split in halves placed symmetrically about the reference's centre, with a dummy at each end of a column tied to its drain bus. The cascodes are matched the same way, and the power-down switches sit in their own row. Its own configuration simulates the extracted bias with the extracted core, and its row (bias_margin_drawn, at least 4 kT/q) reads 4.66 kT/q at fast_hot. A planted fault that moves one output leg's gate onto the wrong net fails LVS.
+
+![schwa_bias layout](doc/schwa_bias_layout.png)
+
+The comparator is drawn by layout/schwa_comparator.tcl (105 um by 36 um, 3,745 um2). The input pair is split in halves placed ABBA about the tail switch with dummies, and every other device, the clock inverter's two halves and the SR latch's halves sit in mirrored slots about the pair's axis. Mirrored nets run on neighbouring Metal4 tracks of one extent between vss shields, so the extracted coupling capacitances of each mirrored pair differ by under 0.1 fF. Its own testbench feeds inp through the open-loop output's 3.6 MOhm with the ADC load on it, and the smallest input decided right in both senses is 0.55 mV at tt, slow_cold and slow_hot, 0.4 mV at fast_hot and 0.3 mV at fast_hot_slow_passives (at most 1 mV), with 1.0 mV to 2.3 mV of kickback on inp. A planted fault that swaps the pair's gates reads 99 mV and fails the row.
+
+![schwa_comparator layout](doc/schwa_comparator_layout.png)
+
+All four scripts take their drawing procedures from layout/procs.tcl, and in the whole-circuit configuration every row runs with the four cells extracted. Their extraction holds one floating body node per resistor strip and no other floating net (see below).
 
 ### Resistor bodies in the extraction and run time
 
@@ -127,7 +142,7 @@ Magic extracts the body of every rhigh and rppd strip as a node of its own, whic
 
 Their cost lay in the linear solver, not in the time step. The calibration testbench at tt took 16,245 time points and about 46,000 iterations with the body nodes and in a copy of its extracted netlist without them, but Sparse 1.3 left 17,633 fill-ins against 3,580 and spent 67 s against 9 s factoring, 170 s against 90 s of analysis in all (hand runs of the run folder of `signoff sim signoff/schwa.toml calibration --corner tt --samples 0 -j 1` on commit b81fb5d, with `rusage all`, the two runs side by side). With KLU and the body nodes in place the same deck took 74 s and gave the same offset to 0.1 uV. The three whole-circuit testbenches (calibration, calibration_range and startup) now select KLU. They also start from a supply ramp with en low, the order the pins ask for, so every node starts at zero and the operating point needs no gmin or source stepping. With the supply already up, the powered-down circuit had needed gmin stepping at every corner and ngspice's transient fallback at slow_cold (operating-point runs of the old deck at the five corners and at seeds 3 and 7 of slow_cold, where the fallback itself failed in an operating-point run alone). More Newton iterations, a smaller pivot tolerance and KLU each left some slow_cold seeds on the fallback. Their gain windows are 60 us (gains 1 to 8) and the run ends at 2.49 ms, against 100 us and 2.8 ms before. The maximum step stays 0.5 us: with KLU, 1 us ran no faster (75.7 s against 74.6 s at tt) and moved t_ready by 1 us. They save only the 17 nodes that the figures script reads.
 
-One calibration run at tt took 153.6 s of analysis with the deck of commit b81fb5d and 74.6 s with the new deck (both hand runs on this machine beside other work), and 90.5 s in the CI run above. All 45 calibration runs of a whole `signoff sim` at the five corners and 40 seeds took 74 s to 94 s each, with no stepping or fallback note.
+One calibration run at tt took 153.6 s of analysis with the deck of commit b81fb5d and 74.6 s with the new deck (both hand runs on this machine beside other work), and 90.5 s in the CI run of commit c7b5145, whose 45 calibration runs took 74 s to 94 s each, with no stepping or fallback note. With the bias and the comparator extracted as well, the CI run above took 96.1 s at tt and 87 s to 112 s a run, and 78.8 s in a hand run at tt.
 
 ## Set-up
 
@@ -173,7 +188,7 @@ Every testbench feeds ibias from bench/ibias_source.inc, a 1:1 cascoded PMOS mir
 
 ### Drift after trim
 
-The trim code is held while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.45 mV over the 20 mismatch seeds on the way to -40 C or 85 C (trim testbench, own stretch rows drift_after_trim and drift_after_trim_mismatch). The systematic part came from the mirror's drain levels (Design failures, "Offset drift after trim from the mirror's drain levels"). A part whose temperature has changed by more than 25 C since its last calibration should be re-enabled, to keep the offset within 0.5 mV.
+The trim code is held while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.56 mV over the 20 mismatch seeds on the way to -40 C or 85 C (trim testbench, own stretch rows drift_after_trim and drift_after_trim_mismatch, the second missed at seed 20), at most 9.5 uV/K. The systematic part came from the mirror's drain levels (Design failures, "Offset drift after trim from the mirror's drain levels"). A part whose temperature has changed by more than 20 C since its last calibration should be re-enabled, to keep the offset within 0.5 mV (0.19 mV of drift and the 0.30 mV that calibration leaves at worst).
 
 The startup testbench runs clk during the supply ramp, because the co-simulated logic sees no falling en and takes its reset from a clk edge while en is low.
 

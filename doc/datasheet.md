@@ -25,7 +25,7 @@ The amplifier is a two-stage Miller op-amp in weak inversion, wrapped in an rhig
    logic (schwa_cal): en, clk, gain[2:0], dec --> trim[5:0], tap[4:0], follow, cal, strobe, done
 ```
 
-The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback ladder with its switches and lead capacitor is drawn as schwa_ladder. The bias and the comparator are schematics, and the logic is delivered as RTL with a routed implementation on the kit's standard cells.
+The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback ladder with its switches and lead capacitor is drawn as schwa_ladder. The bias (schwa_bias) and the comparator (schwa_comparator) are drawn as well, and the logic is delivered as RTL with a routed implementation on the kit's standard cells.
 
 ## Pins
 
@@ -57,63 +57,65 @@ The op-amp and the trim DAC form the drawn core (schwa_core), and the feedback l
 
 ## Characteristics
 
-Every figure below is from the CI run on a clean clone of commit c7b5145 (`bash .ci/run` with an empty HOME, 19.9 minutes on 8 cores), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with the drawn core (op-amp and trim DAC) and the drawn ladder extracted with their wiring capacitance, and the bias and comparator simulated from their schematics. Min and max are over the corners and, where a row has them, its signal levels, gains and ADC switch states. Typ is the tt value. The tables were typed out by doc/characteristics.py from that run's values.csv.
+Every figure below is from the CI run on a clean clone of commit f23d19e (`bash .ci/run` with an empty HOME, 25.8 minutes on 8 cores), over the five corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, slow passives), slow_hot (ss, 1.08 V, 85 C, slow passives), fast_hot (ff, 1.32 V, 85 C, fast passives) and fast_hot_slow_passives (ff, 1.32 V, 85 C, slow passives). The figures come from transistors, with all four drawn analog blocks (the core with the op-amp and the trim DAC, the ladder, the bias and the comparator) extracted with their wiring capacitance, and the kit's standard-cell buffers between the logic and the analog blocks from the kit's SPICE netlist. Min and max are over the corners and, where a row has them, its signal levels, gains and ADC switch states. Typ is the tt value. The tables were typed out by doc/characteristics.py from that run's values.csv.
 
 | Characteristic | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Supply power, every gain | 5.694 | 5.694 to 5.711 | 5.711 | uW |
+| Supply power, every gain | 5.682 | 5.682 to 5.699 | 5.699 | uW |
 | Calibration done and out within 0.1% at gain 16, from en | 2.009 | 2.023 | 2.031 | ms |
-| Open-loop DC gain, ladder loading | 75.17 | 82.61 | 90.31 | dB |
-| Gain-bandwidth product, abs(T) f at 100 kHz | 1.183 | 1.55 | 1.732 | MHz |
-| Phase margin, gain 1 | 62.36 | 68.38 | 75.53 | deg |
-| Phase margin, gain 2 | 85.12 | 98.59 | 98.59 | deg |
-| Phase margin, gain 16 | 104.4 | 121.6 | 125.8 | deg |
-| Gain error, gain 16 | -0.307 | -0.1509 | -0.06632 | % |
-| Input offset after calibration, nominal die | -0.3015 | -0.09277 | 0.0787 | mV |
-| Input noise at 10 kHz, gain 16 (.noise estimate) | 133.9 | 151 | 176.8 | nV/rtHz |
+| Open-loop DC gain, ladder loading | 75.16 | 82.6 | 90.3 | dB |
+| Gain-bandwidth product, abs(T) f at 100 kHz | 1.175 | 1.542 | 1.716 | MHz |
+| Phase margin, gain 1 | 58.81 | 64.89 | 71.97 | deg |
+| Phase margin, gain 2 | 82.34 | 96.31 | 96.31 | deg |
+| Phase margin, gain 16 | 103.7 | 120.7 | 125.1 | deg |
+| Gain error, gain 16 | -0.3073 | -0.151 | -0.06666 | % |
+| Input offset after calibration, nominal die | -0.2991 | -0.09065 | 0.08416 | mV |
+| Input noise at 10 kHz, gain 16 (.noise estimate) | 134 | 151.1 | 176.9 | nV/rtHz |
 | Feedback ladder resistance | 4.549 | 6.939 | 10.09 | MOhm |
-| Trim step, referred to the input | 0.4106 | 0.4369 | 0.4782 | mV |
-| Trim span each side of mid code | 12.93 | 13.76 | 15.06 | mV |
-| Offset after calibration, 10 mV injected | -0.301 | -0.1002 to -0.08721 | -0.07398 | mV |
-| Offset after calibration from a supply ramp | -0.3015 | -0.09277 | 0.0787 | mV |
-| Overload recovery to 0.1%, gain 16 | 22.38 | 29.94 | 41.26 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.015 | 1.015 | 1.478 | us |
-| Acquisition to 0.5 LSB of 12 bits, gain 16 | 15.08 | 20.49 | 28.43 | us |
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 62.23 | 68.38 to 69.87 | 75.77 | deg |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V | 82.04 | 98.48 to 99.27 | 99.27 | deg |
-| Gain margin, gains 1, 2 and 16, ADC switch closed and open | 14.41 | 18.8 to 30.49 | 37.52 | dB |
-| Phase margin, gains 1, 2 and 16, ADC switch open | 83.89 | 91.48 to 130.5 | 133.8 | deg |
-| Bias cascode margin above saturation | 4.657 | 5.158 | 5.645 | kT/q |
-| Phase margin, gains 1 and 2, 100 kOhm on sin | 60.53 | 66.47 to 97.61 | 97.61 | deg |
-| Phase margin, gain 1, 1 MOhm on sin | 62.63 | 68.75 | 75.97 | deg |
-| Gain-bandwidth product, ibias 0.9 uA and 1.1 uA | 1.081 | 1.418 to 1.678 | 1.87 | MHz |
-| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 61.79 | 67.55 to 125.7 | 130.9 | deg |
-| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 12.96 | 17.36 to 31.8 | 39.21 | dB |
-| vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA | 0.4204 | 0.5781 to 0.5958 | 0.7697 | V |
-| Bias cascode margin, ibias 0.9 uA and 1.1 uA | 4.327 | 4.837 to 5.461 | 5.975 | kT/q |
-| Trim step, ibias 0.9 uA and 1.1 uA | 0.4038 | 0.4326 to 0.4408 | 0.4789 | mV |
-| Trim span, ibias 0.9 uA and 1.1 uA | 12.72 | 13.63 to 13.88 | 15.08 | mV |
-| Offset drift at the 27 C code, -40 C and 85 C | 0.1778 | 0.1778 | 0.1778 | mV |
+| Trim step, referred to the input | 0.4104 | 0.4367 | 0.4782 | mV |
+| Trim span each side of mid code | 12.92 | 13.76 | 15.06 | mV |
+| Offset after calibration, 10 mV injected | -0.2998 | -0.09544 to -0.08735 | -0.06711 | mV |
+| Offset after calibration from a supply ramp | -0.2991 | -0.09065 | 0.08416 | mV |
+| Overload recovery to 0.1%, gain 16 | 22.33 | 29.95 | 41.37 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 1 | 1.365 | 1.788 | 2.141 | us |
+| Acquisition to 0.5 LSB of 12 bits, gain 16 | 14.92 | 20.38 | 28.37 | us |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 58.66 | 64.89 to 66.72 | 71.97 | deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 79.64 | 96.2 to 97.05 | 97.05 | deg |
+| Gain margin, gains 1, 2 and 16, ADC switch closed and open | 17.97 | 20.74 to 30.22 | 51.83 | dB |
+| Phase margin, gains 1, 2 and 16, ADC switch open | 80.13 | 87.79 to 129.4 | 133.1 | deg |
+| Bias cascode margin above saturation | 4.656 | 4.995 | 5.284 | kT/q |
+| Phase margin, gains 1 and 2, 100 kOhm on sin | 57.05 | 63.06 to 95.35 | 95.35 | deg |
+| Phase margin, gain 1, 1 MOhm on sin | 59.09 | 65.34 | 72.55 | deg |
+| Gain-bandwidth product, ibias 0.9 uA and 1.1 uA | 1.073 | 1.41 to 1.669 | 1.853 | MHz |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 58.23 | 64.1 to 125 | 130.5 | deg |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 16.51 | 19.25 to 31.38 | 56.62 | dB |
+| vdd less the ibias pin's voltage, ibias 0.9 uA to 1.1 uA | 0.4199 | 0.5776 to 0.5954 | 0.7683 | V |
+| Bias cascode margin, ibias 0.9 uA and 1.1 uA | 4.326 | 4.674 to 5.298 | 5.614 | kT/q |
+| Trim step, ibias 0.9 uA and 1.1 uA | 0.4035 | 0.4325 to 0.4407 | 0.4789 | mV |
+| Trim span, ibias 0.9 uA and 1.1 uA | 12.71 | 13.62 to 13.88 | 15.08 | mV |
+| Offset drift at the 27 C code, -40 C and 85 C | 0.178 | 0.178 | 0.178 | mV |
 
-Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The pre-trim offset sigma of the 20 mismatch seeds is 0.955 mV at tt and 0.744 mV at slow_cold. The rows over those seeds, each simulated at tt and slow_cold:
+Power is stated at tt alone, at each of the five gains, and includes the 1 uA drawn into ibias. The pre-trim offset sigma of the 20 mismatch seeds is 1.025 mV at tt and 0.881 mV at slow_cold. The rows over those seeds, each simulated at tt and slow_cold:
 
 | Characteristic | Corner | Min | Max | Seeds | Unit |
 |---|---|---|---|---|---|
-| Input offset after calibration | tt | -0.1911 | 0.1783 | 20 | mV |
-| Input offset after calibration | slow_cold | -0.192 | 0.1846 | 20 | mV |
-| Gain error at gain 16, offset taken out | tt | -0.5089 | 0.07813 | 20 | % |
-| Gain error at gain 16, offset taken out | slow_cold | -0.4223 | 0.1632 | 20 | % |
+| Input offset after calibration | tt | -0.182 | 0.1941 | 20 | mV |
+| Input offset after calibration | slow_cold | -0.1714 | 0.1778 | 20 | mV |
+| Gain error at gain 16, offset taken out | tt | -0.3794 | 0.05329 | 20 | % |
+| Gain error at gain 16, offset taken out | slow_cold | -0.2925 | 0.1381 | 20 | % |
 | Larger of the gain-16 and gain-2 tap ratio errors | tt | -0.1994 | 0.3983 | 20 | % |
 | Larger of the gain-16 and gain-2 tap ratio errors | slow_cold | -0.2017 | 0.3961 | 20 | % |
-| Trim step | tt | 0.4242 | 0.4456 | 20 | mV |
-| Trim step | slow_cold | 0.3972 | 0.4203 | 20 | mV |
-| Trim span each side of mid code | tt | 13.34 | 14.04 | 20 | mV |
-| Trim span each side of mid code | slow_cold | 12.5 | 13.23 | 20 | mV |
-| Offset drift at the 27 C code, -40 C and 85 C | tt | 0.0602 | 0.4529 | 20 | mV |
+| Trim step | tt | 0.4246 | 0.4507 | 20 | mV |
+| Trim step | slow_cold | 0.3988 | 0.4212 | 20 | mV |
+| Trim span each side of mid code | tt | 13.36 | 14.17 | 20 | mV |
+| Trim span each side of mid code | slow_cold | 12.54 | 13.23 | 20 | mV |
+| Offset drift at the 27 C code, -40 C and 85 C | tt | 0.0577 | 0.5616 | 20 | mV |
+| Largest trim step error, abs(step/lsb - 1) | tt | 0.04731 | 0.2842 | 20 | LSB |
+| Largest trim step error, abs(step/lsb - 1) | slow_cold | 0.06991 | 0.3768 | 20 | LSB |
 
 The gain error over mismatch is read from the calibration testbench, as out at gain 16 with sin at vcm + 20 mV less 16 times the offset, over 320 mV. The tap ratio errors come from the ladder testbench on the extracted ladder, where the gain-16 tap's sigma is 0.15% over the 20 seeds at each corner.
 
-Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (176.8), fast_hot_slow_passives (173.3), fast_hot (168.5) and tt (151.0). The pair's thermal noise and the ladder's tap resistance are the largest terms, and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves. The pair's gate area, cut to a third for the loop's margin with a high-impedance source, and the smaller mirror that holds the drift after trim add flicker noise (164.3 nV/rtHz at slow_hot before both).
+Input noise is an estimate from .noise, because ngspice has no periodic noise analysis. It misses the 150 nV/rtHz stretch goal at slow_hot (176.9), fast_hot_slow_passives (173.4), fast_hot (168.6) and tt (151.1). The pair's thermal noise and the ladder's tap resistance are the largest terms, and a lower figure would take more tail and second-stage current than the 6 uW power goal leaves. The pair's gate area, cut to a third for the loop's margin with a high-impedance source, and the smaller mirror that holds the drift after trim add flicker noise (164.3 nV/rtHz at slow_hot before both).
 
 ## Model against transistors
 
@@ -121,11 +123,11 @@ A Python model (model/schwa_model.py) reads gm, gds, gmb, the drain current and 
 
 | Corner | GBW model / transistors (MHz) | Error (%) | gm2/gm1 | A0 model / transistors (dB) | PM model / transistors (deg) | Gain error, gain 16 (%) | Noise (nV/rtHz) | Trim step (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.653 / 1.550 | 6.6 | 11.60 | 84.3 / 82.6 | 64.6 / 68.4 | -0.098 | 151.4 | 0.434 |
-| slow_cold | 1.838 / 1.732 | 6.1 | 11.44 | 92.5 / 90.3 | 64.2 / 75.5 | -0.038 | 133.9 | 0.405 |
-| slow_hot | 1.268 / 1.183 | 7.2 | 11.71 | 81.4 / 79.9 | 64.8 / 69.9 | -0.136 | 178.1 | 0.452 |
-| fast_hot | 1.573 / 1.461 | 7.7 | 11.47 | 76.8 / 75.2 | 64.3 / 62.4 | -0.231 | 170.3 | 0.474 |
-| fast_hot_slow_passives | 1.288 / 1.196 | 7.7 | 11.47 | 80.0 / 78.0 | 64.3 / 69.4 | -0.160 | 177.2 | 0.475 |
+| tt | 1.649 / 1.542 | 7.0 | 11.60 | 84.3 / 82.6 | 64.6 / 64.9 | -0.098 | 151.5 | 0.434 |
+| slow_cold | 1.830 / 1.716 | 6.7 | 11.44 | 92.5 / 90.3 | 64.2 / 72.0 | -0.038 | 134.0 | 0.405 |
+| slow_hot | 1.264 / 1.175 | 7.6 | 11.72 | 81.4 / 79.8 | 64.8 / 66.6 | -0.136 | 178.3 | 0.452 |
+| fast_hot | 1.571 / 1.455 | 7.9 | 11.47 | 76.8 / 75.2 | 64.3 / 58.8 | -0.231 | 170.4 | 0.474 |
+| fast_hot_slow_passives | 1.286 / 1.190 | 8.1 | 11.48 | 80.0 / 78.0 | 64.3 / 66.1 | -0.160 | 177.2 | 0.475 |
 
 The model's GBW is 6% to 8% above the transistors at every corner, within the 20% that the specification allows, and gm2/gm1 is 11.4 to 11.7. The model's phase margin leaves out the nulling resistor, the mirror's doublet, the input capacitor and the lead capacitor, so it differs from the loop by up to 11 degrees (slow_cold). Its gain error leaves out the vcm source's 200 Ohm, which accounts for about -0.05% of the transistors' figure. Its noise lies within 4 nV/rtHz of the .noise figure at every corner.
 
@@ -164,35 +166,35 @@ The loop testbench takes the output's operating point, the ADC switch state, the
 
 | Case | Worst | Where | Limit |
 |---|---|---|---|
-| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 62.2 deg | fast_hot, 0.6 V | at least 55 deg |
-| Phase margin, gain 2, out at 0.15 V and 0.8 V | 82.0 deg | fast_hot, 0.15 V | at least 55 deg |
-| Gain margin, gains 1, 2 and 16, switch closed and open | 14.4 dB | slow_cold, gain 1, open | at least 10 dB |
-| Phase margin, gains 1, 2 and 16, switch open | 83.9 deg | fast_hot, gain 1 | at least 55 deg |
-| Phase margin, gains 1 and 2, 100 kOhm on sin | 60.5 deg | fast_hot, gain 1 | at least 55 deg |
-| Phase margin, gain 1, 1 MOhm on sin (stretch) | 62.6 deg | fast_hot | at least 55 deg |
-| GBW, ibias 0.9 uA and 1.1 uA | 1.081 MHz | slow_hot, 0.9 uA | at least 1 MHz |
-| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 61.8 deg | fast_hot, gain 1, 0.9 uA | at least 55 deg |
-| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 12.96 dB | slow_cold, gain 1, open, 1.1 uA | at least 10 dB |
+| Phase margin, gain 1, sin at 0.15 V, 0.4 V and 0.6 V | 58.7 deg | fast_hot, 0.6 V | at least 55 deg |
+| Phase margin, gain 2, out at 0.15 V and 0.8 V | 79.6 deg | fast_hot, 0.15 V | at least 55 deg |
+| Gain margin, gains 1, 2 and 16, switch closed and open | 18.0 dB | slow_cold, gain 1, open | at least 10 dB |
+| Phase margin, gains 1, 2 and 16, switch open | 80.1 deg | fast_hot, gain 1 | at least 55 deg |
+| Phase margin, gains 1 and 2, 100 kOhm on sin | 57.1 deg | fast_hot, gain 1 | at least 55 deg |
+| Phase margin, gain 1, 1 MOhm on sin (stretch) | 59.1 deg | fast_hot | at least 55 deg |
+| GBW, ibias 0.9 uA and 1.1 uA | 1.073 MHz | slow_hot, 0.9 uA | at least 1 MHz |
+| Phase margin, gains 1, 2 and 16, ibias 0.9 uA and 1.1 uA | 58.2 deg | fast_hot, gain 1, 0.9 uA | at least 55 deg |
+| Gain margin, gains 1, 2 and 16, both switch states, ibias 0.9 uA and 1.1 uA | 16.5 dB | slow_cold, gain 1, open, 1.1 uA | at least 10 dB |
 
 Above the nulling zero the loop gain flattens near gm1 Rz, which sets the gain margin at slow_cold with the switch open, while the output pole sets the phase margin at fast_hot with the switch closed. Rz (400 squares of rppd) and Cc (0.46 pF) sit between the two. At gain 1 the tail follows out, and the pair's gate capacitance returns part of the loop's signal into inp through the source resistance, so the pair is kept small (2 x 4.8/3 a side) and an 18 um cap_cmim on inp divides what is left for sources near 1 MOhm.
 
 ## Offset before and after trim
 
-The offset record runs the model 1000 times a corner (`make offset-record`, outside CI). Each draw takes the nominal die's own pre-trim offset from the calibration testbench, adds a random offset with the sigma that the kit's threshold mismatch gives for the pair and the degenerated mirror at their areas, and gives each binary group of the trim DAC its own current error. The search then runs on the trim step and half step that the trim testbench measured at that corner. The red ticks are the 20 transistor seeds of the same run. The offset record's own tables hold every figure.
+The offset record runs the model 1000 times a corner (`make offset-record`, outside CI). Each draw takes the nominal die's own pre-trim offset from the calibration testbench, adds a random offset with the sigma that the kit's threshold mismatch gives for the pair and the degenerated mirror at their areas, and gives each group of the trim DAC its own current error: the four lower binary groups, the half-step unit, and the three 16-unit segments that the two upper bits steer. The search then runs on the trim step and half step that the trim testbench measured at that corner. The red ticks are the 20 transistor seeds of the same run. The offset record's own tables hold every figure.
 
 ![offset before and after trim](offset_histogram.png)
 
 | Figure | tt, model | tt, 20 seeds | slow_cold, model | slow_cold, 20 seeds |
 |---|---|---|---|---|
-| Pre-trim mean | 0.136 mV | -0.147 mV | -0.101 mV | -0.271 mV |
-| Pre-trim sigma | 1.102 mV | 0.955 mV | 0.852 mV | 0.744 mV |
-| Post-trim sigma | 0.127 mV | 0.127 mV | 0.120 mV | 0.124 mV |
-| Post-trim largest magnitude | 0.277 mV | 0.191 mV | 0.277 mV | 0.192 mV |
+| Pre-trim mean | 0.115 mV | 0.639 mV | -0.123 mV | 0.283 mV |
+| Pre-trim sigma | 1.104 mV | 1.025 mV | 0.854 mV | 0.881 mV |
+| Post-trim sigma | 0.127 mV | 0.122 mV | 0.121 mV | 0.115 mV |
+| Post-trim largest magnitude | 0.281 mV | 0.194 mV | 0.279 mV | 0.178 mV |
 | Outside 1 mV | 0 of 1000 | 0 of 20 | 0 of 1000 | 0 of 20 |
 
-The model's pre-trim sigma is 15% above the 20 seeds of this run at both corners, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.01 mV in sigma, because the residual is set by the step and the rounding and not by the pre-trim spread.
+The model's pre-trim sigma is 8% above the 20 seeds of this run at tt and 3% below them at slow_cold, and a sigma from 20 samples carries about 16% uncertainty of its own. After trim the two agree within about 0.01 mV in sigma, because the residual is set by the step and the rounding and not by the pre-trim spread.
 
-The calibration holds its code while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.45 mV over 20 mismatch seeds on the way to -40 C or 85 C (trim testbench on the extracted core, tt), which is at most 7.8 uV/K. Re-enable the part after its temperature has changed by more than 25 C since the last calibration: 25 C moves the offset by at most 0.2 mV, which with the 0.30 mV that calibration leaves at worst keeps it within 0.5 mV.
+The calibration holds its code while en stays high, so the offset follows temperature afterwards. With the code kept at 27 C, the offset moves by 0.18 mV on the nominal die and by at most 0.56 mV over 20 mismatch seeds on the way to -40 C or 85 C (trim testbench on the extracted core, tt), which is at most 9.5 uV/K (seed 20, 27 C to 85 C). The 0.5 mV stretch goal over the seeds is missed at seed 20 and stands on the pending list. Re-enable the part after its temperature has changed by more than 20 C since the last calibration: 20 C moves the offset by at most 0.19 mV, which with the 0.30 mV that calibration leaves at worst keeps it within 0.5 mV.
 
 ## Overload recovery
 
@@ -244,10 +246,27 @@ A self-checking testbench under Verilator runs 274 searches against a behavioura
 
 ## Layout
 
-The core is drawn by layout/schwa_core.tcl in Magic with the kit's device generators, about 132,000 um2, and the ladder by layout/schwa_ladder.tcl, 39,941 um2. Both scripts share the small set of drawing procedures in layout/procs.tcl. The pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel with every group's centroid on the axis. DRC is clean and LVS matches in the core's own configuration (same run).
+The four analog blocks are drawn by one Magic script each in layout/, on the kit's device generators and a small set of shared drawing procedures (layout/procs.tcl). Each has its own sign-off configuration with zero DRC errors in the kit's deck, an LVS match by netgen, an own row on the extracted cell and a planted layout fault (same run).
+
+| Cell | Size | Area | Own row, extracted | Planted fault |
+|---|---|---|---|---|
+| schwa_core | 731 um by 202 um | 147,476 um2 | GBW at unity gain, 1.204 MHz at slow_hot (at least 1 MHz) | one finger of the pair on the other input, caught by LVS |
+| schwa_ladder | 187 um by 214 um | 39,941 um2 | ladder resistance, 4.55 MOhm at fast_hot (at least 4 MOhm) | gain-16 and gain-8 taps swapped, caught by LVS |
+| schwa_bias | 157 um by 87 um | 13,698 um2 | smallest margin above saturation, 4.66 kT/q at fast_hot (at least 4 kT/q) | an output leg's gate on the wrong net, caught by LVS |
+| schwa_comparator | 105 um by 36 um | 3,745 um2 | smallest input decided in both senses, 0.55 mV at tt (at most 1 mV) | the pair's gates swapped, caught by the row |
+
+The core's pair is common-centroid with dummies, the mirror and its degeneration are interleaved, and the trim units sit in two facing columns around a bus channel, in three ring blocks for the three 16-unit segments, with every group's centroid on the array's.
 
 ![schwa_core layout](schwa_core_layout.png)
 
 The ladder's 64 unit strips stand in one row in the order 0..15, 15..0, 0..15, 15..0, so the four strips of every segment share the array's centroid, with a dummy strip at each end shorted to vss. Each Kelvin tap leaves its strip's head on a wire of its own, apart from the joint that carries the ladder current. The tap, cal and input switches, the inverters and the lead capacitor sit below the array inside one guard ring. DRC is clean and LVS matches in the ladder's own configuration, whose row holds the extracted ladder at 4.55 MOhm or more (fast_hot), and a planted fault that swaps the gain-16 and gain-8 taps in the drawing fails LVS (same run).
 
 ![schwa_ladder layout](schwa_ladder_layout.png)
+
+The bias block's mirror devices stand in columns that share one poly gate row, every leg split in halves placed symmetrically about the reference's centre, with end dummies and the cascodes matched the same way.
+
+![schwa_bias layout](schwa_bias_layout.png)
+
+The comparator's pair is split in halves placed ABBA about the tail switch, and the latch, its reset devices, the clock inverter and the SR latch sit in mirrored slots about the pair's axis. Mirrored nets run on neighbouring tracks of one extent between vss shields. The comparator alone, with the open-loop output's 3.6 MOhm and the ADC load on its input, decides 0.55 mV right in both senses at tt, slow_cold and slow_hot, 0.4 mV at fast_hot and 0.3 mV at fast_hot_slow_passives, with 1.0 mV to 2.3 mV of kickback on its input.
+
+![schwa_comparator layout](schwa_comparator_layout.png)

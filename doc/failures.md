@@ -432,3 +432,7 @@ The step at code 32 has a sigma of 0.102 LSB at tt and 0.131 LSB at slow_cold wi
 The 1/80 units (twice the area) gave the lowest errors but raised the trim step at the hot corners, to 0.503 mV at fast_hot and 0.506 mV at fast_hot_slow_passives against 0.475 mV and 0.478 mV with 0.5/80 units, which misses the trim step row's 0.5 mV (`signoff sim signoff/schwa.toml trim --corner tt,slow_cold,slow_hot,fast_hot,fast_hot_slow_passives --samples 0 -j 2`, both designs). The step at tt rose by 1.2% and at slow_cold by 0.8%, and a hand run of the tt deck at 85 C showed 7.3% more step than at 27 C, against 5.1% with the narrow units. We did not find the cause in the time, so the units stay 0.5/80. A wider unit with the reference count raised to bring the hot step back is the next step, and must be checked against the span at slow_cold (12.37 mV at its lowest seed now).
 
 Note that the seeds are a new draw of every device after each change, because the extracted netlist's device order moved, so a seed's codes and offsets before and after are not comparable one by one.
+
+## Drift after trim over the seeds, after the redrawing
+
+In the CI run on a clean clone of commit f23d19e the own stretch row drift_after_trim_mismatch reads 0.562 mV at seed 20 at tt, over its 0.5 mV goal. That die has 2.2 mV of offset at mid code and keeps code 37, and its offset at the kept code moves from -0.19 mV at 27 C to -0.75 mV at -40 C and +0.36 mV at 85 C, linear in temperature. The other 19 seeds stay within 0.42 mV. The seeds draw other dies since the trim DAC, the bias and the comparator were redrawn, because the extracted netlist's device order moved: seed 8, the worst before at 0.453 mV, gives 0.266 mV now. The smaller mirror (M3 and M4 at 0.8/2.5, above) already spread the drift from seed to seed, and a mirror of larger area at the same current density costs phase margin at gain 1 at fast_hot, now 58.8 deg. No attempt has been made on it yet, and the row stands on the pending list with its figure.

@@ -1,35 +1,35 @@
 # Offset before and after trim, model against transistors
 
-Written by model/offset_record.py (`make offset-record`) from the CI run on a clean clone of commit c7b5145: 1000 model draws a corner, seed 20261225, against the 20 mismatch seeds of the calibration testbench.
+Written by model/offset_record.py (`make offset-record`) from the CI run on a clean clone of commit f23d19e: 1000 model draws a corner, seed 20261225, against the 20 mismatch seeds of the calibration testbench.
 
 ### tt
 
 | Figure | Model | Transistors, 20 seeds |
 |---|---|---|
-| Pre-trim sigma, kit mismatch and device areas | 1.102 mV | 0.955 mV |
-| Pre-trim mean (model: the nominal die's) | 0.136 mV | -0.147 mV |
-| Pre-trim sigma of the draws | 1.088 mV |  |
+| Pre-trim sigma, kit mismatch and device areas | 1.104 mV | 1.025 mV |
+| Pre-trim mean (model: the nominal die's) | 0.115 mV | 0.639 mV |
+| Pre-trim sigma of the draws | 1.074 mV |  |
 | Trim step (trim testbench) and half step | 0.437 mV, 0.504 step |  |
 | Unit current sigma | 1.67 % |  |
-| Post-trim mean | -0.004 mV | 0.014 mV |
-| Post-trim sigma | 0.127 mV | 0.127 mV |
-| Post-trim largest magnitude | 0.277 mV | 0.191 mV |
+| Post-trim mean | -0.000 mV | 0.003 mV |
+| Post-trim sigma | 0.127 mV | 0.122 mV |
+| Post-trim largest magnitude | 0.281 mV | 0.194 mV |
 | Draws outside 1 mV | 0 of 1000 | 0 of 20 |
 | Draws at code 0 or 63 | 0 of 1000 |  |
-| Two-sample KS test, post-trim, p | 0.54 |  |
+| Two-sample KS test, post-trim, p | 0.82 |  |
 
 ### slow_cold
 
 | Figure | Model | Transistors, 20 seeds |
 |---|---|---|
-| Pre-trim sigma, kit mismatch and device areas | 0.852 mV | 0.744 mV |
-| Pre-trim mean (model: the nominal die's) | -0.101 mV | -0.271 mV |
-| Pre-trim sigma of the draws | 0.832 mV |  |
-| Trim step (trim testbench) and half step | 0.411 mV, 0.504 step |  |
+| Pre-trim sigma, kit mismatch and device areas | 0.854 mV | 0.881 mV |
+| Pre-trim mean (model: the nominal die's) | -0.123 mV | 0.283 mV |
+| Pre-trim sigma of the draws | 0.848 mV |  |
+| Trim step (trim testbench) and half step | 0.410 mV, 0.504 step |  |
 | Unit current sigma | 2.05 % |  |
-| Post-trim mean | 0.001 mV | -0.026 mV |
-| Post-trim sigma | 0.120 mV | 0.124 mV |
-| Post-trim largest magnitude | 0.277 mV | 0.192 mV |
+| Post-trim mean | -0.001 mV | 0.027 mV |
+| Post-trim sigma | 0.121 mV | 0.115 mV |
+| Post-trim largest magnitude | 0.279 mV | 0.178 mV |
 | Draws outside 1 mV | 0 of 1000 | 0 of 20 |
 | Draws at code 0 or 63 | 0 of 1000 |  |
-| Two-sample KS test, post-trim, p | 0.34 |  |
+| Two-sample KS test, post-trim, p | 0.26 |  |
