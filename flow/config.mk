@@ -16,6 +16,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
+export IO_CONSTRAINTS = $(SCHWA_FLOW)/pins.tcl
+export PLACE_PINS_ARGS = -min_distance 4
 
 # ROUTING
 # The platform's tracks miss the cells' grid. FASTROUTE_TCL is emptied so
