@@ -121,6 +121,27 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
 	@test -f $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
+# MACRO
+# The logic's routed block from the stock flow, its gate-level netlist typed
+# out as kit cells, and schwa_pga with every block at transistor level
+FLOW_RESULTS := $(BUILD)/flow/run/results/ihp-sg13g2/schwa_cal/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.PHONY: logic-block macro-netlist
+logic-block: $(FLOW_RESULTS)/6_final.gds
+macro-netlist: $(NETLIST)/schwa_pga_macro.spice
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v &: rtl/schwa_cal.sv flow/run.sh flow/config.mk flow/pins.tcl flow/tracks.tcl flow/schwa_cal.sdc flow/corner.tcl
+	sh flow/run.sh
+
+$(NETLIST)/schwa_cal.spice: $(FLOW_RESULTS)/6_final.v flow/spice_netlist.py
+	@mkdir -p $(NETLIST)
+	python3 flow/spice_netlist.py $< $(STDCELL_SPICE) $@
+
+$(NETLIST)/schwa_pga_macro.spice: $(LEAF_NETLISTS) $(NETLIST)/schwa_core.spice $(NETLIST)/schwa_cal.spice circuit/schwa_digital_routed.spice circuit/schwa_pga.spice
+	cat $(NETLIST)/schwa_core.spice $(NETLIST)/schwa_bias.spice $(NETLIST)/schwa_ladder.spice \
+	  $(NETLIST)/schwa_comparator.spice $(NETLIST)/schwa_cal.spice circuit/schwa_digital_routed.spice \
+	  circuit/schwa_pga.spice > $@
+
 # LONG RECORDS
 # Outside CI: 1000 model draws of the offset before and after trim at tt and
 # slow_cold, against the 20 seeds of the last whole sign-off run in this tree
