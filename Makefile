@@ -137,6 +137,19 @@ $(NETLIST)/schwa_cal.spice: $(FLOW_RESULTS)/6_final.v flow/spice_netlist.py
 	@mkdir -p $(NETLIST)
 	python3 flow/spice_netlist.py $< $(STDCELL_SPICE) $@
 
+# The macro's layout and its LEF abstract. The script prints the macro's box
+# and its ratio to the cells' boxes.
+.PHONY: macro
+macro: $(BUILD)/layout/schwa_pga.gds
+
+$(BUILD)/layout/schwa_pga.gds $(BUILD)/layout/schwa_pga.lef &: layout/schwa_pga.tcl layout/procs.tcl \
+  $(DRAWN:%=$(BUILD)/layout/%.gds) $(FLOW_RESULTS)/6_final.gds
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/schwa_pga.gds $(BUILD)/layout/schwa_pga.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/schwa_pga.tcl < /dev/null > $(BUILD)/layout/schwa_pga.log 2>&1
+	@test -f $(BUILD)/layout/schwa_pga.gds -a -f $(BUILD)/layout/schwa_pga.lef || { tail -20 $(BUILD)/layout/schwa_pga.log; exit 1; }
+	@grep '^schwa_pga:' $(BUILD)/layout/schwa_pga.log
+
 $(NETLIST)/schwa_pga_macro.spice: $(LEAF_NETLISTS) $(NETLIST)/schwa_core.spice $(NETLIST)/schwa_cal.spice circuit/schwa_digital_routed.spice circuit/schwa_pga.spice
 	cat $(NETLIST)/schwa_core.spice $(NETLIST)/schwa_bias.spice $(NETLIST)/schwa_ladder.spice \
 	  $(NETLIST)/schwa_comparator.spice $(NETLIST)/schwa_cal.spice circuit/schwa_digital_routed.spice \

@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# the core's image; the ladder's is drawn at 560 x 640
+# the core's image; the ladder's is drawn at 560 x 640 and the macro's at 1800 x 360
 WIDTH = 1400
 HEIGHT = 520
 

@@ -14,6 +14,10 @@ proc via {n x y} {
         pad metal5 $x $y 0.5
         pad metal6 $x $y 1.0
         pad via5 $x $y 0.31
+    } elseif {$n == 6} {
+        pad metal6 $x $y 1.0
+        pad metal7 $x $y 1.0
+        pad via6 $x $y 0.95
     } else {
         pad metal$n $x $y 0.25
         pad metal[expr {$n + 1}] $x $y 0.25

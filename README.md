@@ -201,7 +201,7 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 | Folder | Contents |
 |---|---|
 | circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
-| layout/ | the Magic scripts that draw schwa_core, schwa_ladder, schwa_bias and schwa_comparator, and their shared drawing procedures |
+| layout/ | the Magic scripts that draw schwa_core, schwa_ladder, schwa_bias and schwa_comparator, the script that assembles them with the logic into the macro schwa_pga, and their shared drawing procedures |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
 | model/ | the Python model of errors and noise, its testbench command, and the offset record |
 | flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints and timing script |
