@@ -134,6 +134,24 @@ The comparator is drawn by layout/schwa_comparator.tcl (105 um by 36 um, 3,745 u
 
 ![schwa_comparator layout](doc/schwa_comparator_layout.png)
 
+The whole amplifier is one macro, schwa_pga, assembled by layout/schwa_pga.tcl (`make macro`, after `make layout` and `make logic-block`). The script reads the four drawn blocks and the logic's routed GDS as they are, places the kit's sg13g2_buf_1 for en, and joins every net of circuit/schwa_pga.spice with straps of its own. The blocks stand in one row: the ladder, the core, the bias block turned a quarter so that its tracks face the core, and a column that holds the comparator above the logic. The logic sits in a substrate guard ring of its own, with the bias block and a 19 um strap gap between it and the core. The buffer stands at the foot of that gap and is tied to its well and substrate by its own rails, so the logic's en pin sits on its left edge with the pins that face the analog blocks. Rings of vss outside and vdd inside, 2 um wide on TopMetal2 along x and TopMetal1 along y, go round the row.
+
+Most straps run on Metal5 along x and Metal4 along y. The ladder's seven controls (tap4 to tap0, cal and follow) cross the core on TopMetal2, which none of the blocks uses, and drop to the ladder's tracks on TopMetal1. The crossing costs no area, where a channel along the row's edge adds its height over the whole 1184 um, and these lines switch only during calibration and when the gain code changes. The trim bits and follow cross the lower part of the bias block on Metal5 to reach the logic.
+
+| Pin | Edge | Layer |
+|---|---|---|
+| vdd | left | TopMetal2 |
+| vss | left (the outer ring) | TopMetal1 |
+| out, vcm | left | Metal5 |
+| sin | bottom, under the ladder | Metal5 |
+| en | bottom, under the strap gap | Metal4 |
+| ibias | top, over the bias block | Metal5 |
+| clk, gain2, gain1, gain0, done | right | Metal3 |
+
+The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes, against at most 1.25 (`make macro` on commit 1588576). On the same commit, `signoff run signoff/schwa_pga.toml -j 2` found no DRC violation in the kit's decks, matched LVS against build/netlist/schwa_pga_macro.spice (1762 devices and 12 ports), extracted 8,802 fF of wiring, accepted the LEF abstract build/layout/schwa_pga.lef, and caught by LVS the planted fault that leaves t3 open. The configuration has no row of its own yet, so its verdict is FAIL on spec alone. `make rules` does not cover the macro. The project's LU.b and wide-metal scripts and the kit's antenna deck (run_drc.py --antenna_only), run by hand on the same GDS, found no violation. The picture is drawn by doc/plot_layout.py.
+
+![schwa_pga layout](doc/schwa_pga_layout.png)
+
 All four scripts take their drawing procedures from layout/procs.tcl, and in the whole-circuit configuration every row runs with the four cells extracted. Their extraction holds one floating body node per resistor strip and no other floating net (see below).
 
 ### Resistor bodies in the extraction and run time
