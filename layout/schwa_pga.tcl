@@ -50,20 +50,31 @@ proc at {inst x y} {
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
 }
 
-# A port's track is found by its label. on gives the point of the track at
-# a place along it in the cell's own x, and across the point where a run at
-# height y meets a turned cell's track.
-proc on {inst label along} {
+# A port's track is found by its label; findlabel leaves the box where it
+# was when the label is missing, so the box starts at the origin, where no
+# label lies. on gives the point of the track at a place along it in the
+# cell's own x, and across the point where a run at height y meets a turned
+# cell's track.
+proc label_at {inst label} {
+    box 0um 0um 0um 0um
     findlabel $inst/$label
     lassign [box values] x y
+    if {$x == 0 && $y == 0} {
+        puts stderr "no label $label in $inst"
+        quit -noprompt
+    }
+    return [list $x $y]
+}
+
+proc on {inst label along} {
+    lassign [label_at $inst $label] x y
     lassign [at $inst $along 0] ax ay
     if {[lindex $::origin($inst) 2]} { return [list $x $ay] }
     return [list $ax $y]
 }
 
 proc across {inst label y} {
-    findlabel $inst/$label
-    return [list [lindex [box values] 0] $y]
+    return [list [lindex [label_at $inst $label] 0] $y]
 }
 
 # STRAPS
