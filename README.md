@@ -148,7 +148,7 @@ Most straps run on Metal5 along x and Metal4 along y. The ladder's seven control
 | ibias | top, over the bias block | Metal5 |
 | clk, gain2, gain1, gain0, done | right | Metal3 |
 
-The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes, against at most 1.25 (`make macro` on commit 1588576). On the same commit, `signoff run signoff/schwa_pga.toml -j 2` found no DRC violation in the kit's decks, matched LVS against build/netlist/schwa_pga_macro.spice (1762 devices and 12 ports), extracted 8,802 fF of wiring, accepted the LEF abstract build/layout/schwa_pga.lef, and caught by LVS the planted fault that leaves t3 open. The configuration has no row of its own yet, so its verdict is FAIL on spec alone. `make rules` does not cover the macro. The project's LU.b and wide-metal scripts and the kit's antenna deck (run_drc.py --antenna_only), run by hand on the same GDS, found no violation. The picture is drawn by doc/plot_layout.py.
+The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes, against at most 1.25 (`make macro` on commit 0395d60). On the same commit, `signoff run signoff/schwa_pga.toml -j 2` found no DRC violation in the kit's decks, matched LVS against build/netlist/schwa_pga_macro.spice (1762 devices and 12 ports), extracted 8,802 fF of wiring, accepted the LEF abstract build/layout/schwa_pga.lef, and caught by LVS the planted fault that leaves t3 open. The configuration has no row of its own yet, so its verdict is FAIL on spec alone. `make rules` does not cover the macro. The project's LU.b and wide-metal scripts and the kit's antenna deck (run_drc.py --antenna_only), run by hand on the same GDS, found no violation. The picture is drawn by doc/plot_layout.py.
 
 ![schwa_pga layout](doc/schwa_pga_layout.png)
 
