@@ -66,21 +66,30 @@ $(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rt
 	test -f $@ || { cat $(COSIM)/vlnggen_scrambled.log; exit 1; }
 
 # unit tests of the project's own scripts, the kit-rule scripts on the drawn
-# cells, then each drawn cell's sign-off and the whole sign-off
-test: setup all
+# cells and the macro, then each drawn cell's sign-off and the whole sign-off.
+# The macro's sign-off runs beside the whole circuit's, which keeps CI within
+# its time, and its log follows.
+test: setup
+	$(MAKE) --no-print-directory -j 4 all macro
 	python3 -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa_ladder.toml
 	signoff run signoff/schwa_bias.toml
 	signoff run signoff/schwa_comparator.toml
-	signoff run signoff/schwa.toml
+	@signoff run signoff/schwa_pga.toml > $(BUILD)/schwa_pga.signoff.log 2>&1 & macro=$$!; \
+	echo "signoff run signoff/schwa.toml, with signoff/schwa_pga.toml beside it"; \
+	signoff run signoff/schwa.toml; whole=$$?; \
+	wait $$macro; pga=$$?; \
+	echo "signoff run signoff/schwa_pga.toml"; cat $(BUILD)/schwa_pga.signoff.log; \
+	test $$whole -eq 0 -a $$pga -eq 0
 
-signoff: all
+signoff: all macro
 	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa_ladder.toml
 	signoff run signoff/schwa_bias.toml
 	signoff run signoff/schwa_comparator.toml
+	signoff run signoff/schwa_pga.toml
 	signoff run signoff/schwa.toml
 
 # the main job: the whole circuit calibrating at the typical corner
@@ -94,10 +103,10 @@ sim: all
 	signoff sim signoff/schwa.toml $(BENCH) --corner $(CORNER)
 
 # own scripts for two of the kit's rules (LU.b and the wide-metal spaces) on
-# every drawn cell; all run, and a missing layout fails
+# every drawn cell and the macro; all run, and a missing layout fails
 rules:
 	@status=0; \
-	for gds in $(DRAWN:%=$(BUILD)/layout/%.gds); do \
+	for gds in $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/schwa_pga.gds; do \
 	  if [ ! -f $$gds ]; then echo "no layout $$gds"; status=1; continue; fi; \
 	  echo "$$gds:"; \
 	  python3 checks/latchup_tap_reach.py $$gds || status=1; \

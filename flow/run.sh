@@ -18,8 +18,9 @@ run=$(cd "$run" && pwd)
 # Yosys's abc hangs with a long TMPDIR.
 export TMPDIR=/tmp
 export WORK_HOME="$run"
+# The stock flow's Makefile fails under a parent make's -j, so it gets none.
 orfs() {
-  make --no-print-directory -C "$run" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C "$run" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" "$@"
 }
 results=$run/results/ihp-sg13g2/schwa_cal/base
 logs=$run/logs/ihp-sg13g2/schwa_cal/base
