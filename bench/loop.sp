@@ -59,6 +59,11 @@ Xadc out vdd 0 schwa_adc_load closed={adc_closed}
 Vprobe inn_ladder inn_core dc 0 ac 1
 Iinject 0 inn_core dc 0 ac 0
 
+* SIMULATOR
+* KLU factors the extracted cells' coupling capacitors faster than the
+* default solver, with the same figures.
+.options klu
+
 .control
 * SIGNAL LEVEL
 * The amplifier's offset moves out by gain times its offset, so sin is

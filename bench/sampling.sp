@@ -68,7 +68,9 @@ XMD hold discharge 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * SIMULATOR
 * The band is 0.15 mV on a hold voltage up to 0.74 V, so reltol is tightened
 * and the step held to 50 ns, which reads within 0.1% of a run at 5 ns.
-.options reltol=1e-5
+* KLU factors the extracted cells' coupling capacitors two to three times
+* faster than the default solver, with the same figures.
+.options reltol=1e-5 klu
 
 .control
 save v(out) v(hold) v(sample) v(discharge)
