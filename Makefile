@@ -65,24 +65,24 @@ $(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rt
 	  || { cat vlnggen_scrambled.log; exit 1; }
 	test -f $@ || { cat $(COSIM)/vlnggen_scrambled.log; exit 1; }
 
-# unit tests of the project's own scripts, the kit-rule scripts on the drawn
-# cells and the macro, then each drawn cell's sign-off and the whole sign-off.
-# The macro's sign-off runs beside the whole circuit's, which keeps CI within
-# its time, and its log follows.
+# The macro's sign-off holds the longest single simulation, so it starts as
+# soon as the build is done and runs beside the unit tests, the kit-rule
+# scripts on the drawn cells and the macro, and each configuration's sign-off.
+# Every step runs, and its log follows at the end.
 test: setup
 	$(MAKE) --no-print-directory -j 4 all macro
-	python3 -m pytest -q tests
-	$(MAKE) --no-print-directory rules
-	signoff run signoff/schwa_core.toml
-	signoff run signoff/schwa_ladder.toml
-	signoff run signoff/schwa_bias.toml
-	signoff run signoff/schwa_comparator.toml
 	@signoff run signoff/schwa_pga.toml > $(BUILD)/schwa_pga.signoff.log 2>&1 & macro=$$!; \
-	echo "signoff run signoff/schwa.toml, with signoff/schwa_pga.toml beside it"; \
-	signoff run signoff/schwa.toml; whole=$$?; \
-	wait $$macro; pga=$$?; \
-	echo "signoff run signoff/schwa_pga.toml"; cat $(BUILD)/schwa_pga.signoff.log; \
-	test $$whole -eq 0 -a $$pga -eq 0
+	status=0; \
+	python3 -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	for config in schwa_core schwa_ladder schwa_bias schwa_comparator schwa; do \
+	  echo "signoff run signoff/$$config.toml"; \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; \
+	wait $$macro || status=1; \
+	echo "signoff run signoff/schwa_pga.toml, started after the build"; \
+	cat $(BUILD)/schwa_pga.signoff.log; \
+	exit $$status
 
 signoff: all macro
 	signoff run signoff/schwa_core.toml
