@@ -65,23 +65,31 @@ $(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rt
 	  || { cat vlnggen_scrambled.log; exit 1; }
 	test -f $@ || { cat $(COSIM)/vlnggen_scrambled.log; exit 1; }
 
-# The macro's sign-off holds the longest single simulation, so it starts as
-# soon as the build is done and runs beside the unit tests, the kit-rule
-# scripts on the drawn cells and the macro, and each configuration's sign-off.
-# Every step runs, and its log follows at the end.
+# The whole circuit's sign-off holds the most simulation and the macro's the
+# longest single run, so both start as soon as the build is done. The unit
+# tests, the kit-rule scripts on the drawn cells and the macro, and the drawn
+# cells' own sign-offs run beside them in turn. Every step runs, the logs of
+# the steps beside the whole circuit's follow it, and any failure fails.
 test: setup
 	$(MAKE) --no-print-directory -j 4 all macro
-	@signoff run signoff/schwa_pga.toml > $(BUILD)/schwa_pga.signoff.log 2>&1 & macro=$$!; \
+	@signoff run signoff/schwa_pga.toml > $(BUILD)/test_macro.log 2>&1 & macro=$$!; \
+	{ status=0; \
+	  python3 -m pytest -q tests || status=1; \
+	  $(MAKE) --no-print-directory rules || status=1; \
+	  for config in schwa_core schwa_ladder schwa_bias schwa_comparator; do \
+	    echo "signoff run signoff/$$config.toml"; \
+	    signoff run signoff/$$config.toml || status=1; \
+	  done; \
+	  exit $$status; } > $(BUILD)/test_cells.log 2>&1 & cells=$$!; \
 	status=0; \
-	python3 -m pytest -q tests || status=1; \
-	$(MAKE) --no-print-directory rules || status=1; \
-	for config in schwa_core schwa_ladder schwa_bias schwa_comparator schwa; do \
-	  echo "signoff run signoff/$$config.toml"; \
-	  signoff run signoff/$$config.toml || status=1; \
-	done; \
+	echo "signoff run signoff/schwa.toml"; \
+	signoff run signoff/schwa.toml || status=1; \
+	wait $$cells || status=1; \
+	echo; echo "unit tests, kit-rule scripts and the drawn cells' sign-offs:"; \
+	cat $(BUILD)/test_cells.log; \
 	wait $$macro || status=1; \
-	echo "signoff run signoff/schwa_pga.toml, started after the build"; \
-	cat $(BUILD)/schwa_pga.signoff.log; \
+	echo; echo "signoff run signoff/schwa_pga.toml:"; \
+	cat $(BUILD)/test_macro.log; \
 	exit $$status
 
 signoff: all macro
