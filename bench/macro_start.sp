@@ -8,8 +8,8 @@ Schwa macro: reset and start of the calibration from enable, logic at transistor
 * The logic's cell nodes carry only device capacitance, and Newton stalls on
 * them at the clock edges ("timestep too small"). On the extracted macro 1 fF
 * from every node to ground still stopped at 105 us, and 10 fF carries the run
-* through. The shunt loads the analog nodes as well, which this start-up
-* testbench accepts.
+* through to 200 us, where a run to 300 us stopped at 235 us on clk. The shunt
+* loads the analog nodes as well, which this start-up testbench accepts.
 .options cshunt=1e-14
 .csparam supply = {vdd}
 
@@ -19,7 +19,7 @@ Xadc out vdd 0 schwa_adc_load
 
 .control
 save v(en) v(out) v(vcm) v(done) v(xdut.cal) v(xdut.t5) v(xdut.t4) i(Vdd)
-tran 0.1u 300u 0 0.5u
+tran 0.1u 200u 0 0.5u
 
 * EDGES
 * With the co-simulated logic the trial bit t5 rises 75 us after en and cal

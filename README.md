@@ -148,7 +148,7 @@ Most straps run on Metal5 along x and Metal4 along y. The ladder's seven control
 | ibias | top, over the bias block | Metal5 |
 | clk, gain2, gain1, gain0, done | right | Metal3 |
 
-The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes, against at most 1.25 (`make macro` on commit 0395d60). On the same commit, `signoff run signoff/schwa_pga.toml -j 2` found no DRC violation in the kit's decks, matched LVS against build/netlist/schwa_pga_macro.spice (1762 devices and 12 ports), extracted 8,802 fF of wiring, accepted the LEF abstract build/layout/schwa_pga.lef, and caught by LVS the planted fault that leaves t3 open. The configuration has no row of its own yet, so its verdict is FAIL on spec alone. `make rules` does not cover the macro. The project's LU.b and wide-metal scripts and the kit's antenna deck (run_drc.py --antenna_only), run by hand on the same GDS, found no violation. The picture is drawn by doc/plot_layout.py.
+The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes, against at most 1.25 (`make macro` on commit 0395d60). On the same commit, `signoff run signoff/schwa_pga.toml -j 2` found no DRC violation in the kit's decks, matched LVS against build/netlist/schwa_pga_macro.spice (1762 devices and 12 ports), extracted 8,802 fF of wiring, accepted the LEF abstract build/layout/schwa_pga.lef, and caught by LVS the planted fault that leaves t3 open. `make rules` runs the project's LU.b and wide-metal scripts on the macro as well (no violation), and the kit's antenna deck (run_drc.py --antenna_only), run by hand on the same GDS, found none. The picture is drawn by doc/plot_layout.py, and the datasheet gives the pin map that doc/pin_map.py types out from the LEF abstract.
 
 ![schwa_pga layout](doc/schwa_pga_layout.png)
 
@@ -169,9 +169,11 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | Command | What it does |
 |---|---|
 | `make calibration` | installs the Python packages, builds the netlists and the co-simulated logic, and runs the whole circuit's calibration testbench at tt, printing its figures |
-| `make test` | the same set-up and the drawn cells' GDS, then the unit tests (the model's known answers among them), the kit-rule scripts on the drawn cells, the four drawn cells' own configurations (`signoff run signoff/schwa_core.toml`, and schwa_ladder, schwa_bias and schwa_comparator alike) and `signoff run signoff/schwa.toml` whole, which runs the model, the logic's testbenches and its flow as testbenches |
+| `make test` | the same set-up, the drawn cells' GDS, the logic's routed block and the macro, then three streams side by side: `signoff run signoff/schwa.toml` whole (which runs the model, the logic's testbenches and its flow as testbenches), `signoff run signoff/schwa_pga.toml` for the macro, and in turn the unit tests (the model's known answers among them), the kit-rule scripts on the drawn cells and the macro, and the four drawn cells' own configurations (`signoff run signoff/schwa_core.toml`, and schwa_ladder, schwa_bias and schwa_comparator alike); every stream runs to its end and any failure fails |
 
 `signoff` is the project's sign-off command, and a tool the project needs: it runs every testbench at the five corners and the 20 mismatch seeds, checks the drawn cells' DRC and LVS, extracts them, and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints.
+
+`make macro` assembles the macro from the drawn cells and the logic's routed block (`make logic-block`), and `make macro-netlist` writes its netlist with the logic as kit cells.
 
 `make offset-record` writes the model's offset record (its tables and histogram, under doc/) from the last whole sign-off run in the tree. It is not part of CI.
 
@@ -218,15 +220,15 @@ A rising en powers the bias and starts the sequencer. After 8 clocks of start-up
 
 | Folder | Contents |
 |---|---|
-| circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_digital, schwa_pga) |
+| circuit/ | xschem leaf schematics (schwa_opamp, schwa_trimdac, schwa_bias, schwa_ladder, schwa_comparator) and the SPICE levels above them (schwa_core, schwa_pga, and the logic as schwa_digital, co-simulated in one file and routed in the other) |
 | layout/ | the Magic scripts that draw schwa_core, schwa_ladder, schwa_bias and schwa_comparator, the script that assembles them with the logic into the macro schwa_pga, and their shared drawing procedures |
 | rtl/ | schwa_cal, the sequencer, SAR register and gain decoder, and its two-vector wrapper for d_cosim |
 | model/ | the Python model of errors and noise, its testbench command, and the offset record |
-| flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints and timing script |
+| flow/ | the logic's flow script through the kit's stock OpenROAD flow, its constraints, pin sides and timing script, and the script that types out its gate-level netlist as kit cells in SPICE |
 | bench/ | one ngspice testbench per figure group, the includes they share (the ADC load, the ibias source, the calibration testbenches' inputs), the calibration figures script, the start-up testbench's logic wrapper, and the logic's Verilator testbench and Icarus reset test (bench/logic/) |
 | checks/ | own scripts for the kit's LU.b and wide-metal spacing rules |
-| signoff/ | the sign-off configurations (whole circuit, the four drawn cells with their shared corners, and the crossings outside CI), the locked limits and the pending list |
-| doc/ | the datasheet, the design review, the op-amp pre-sizing, the design notes, the crossings table, the offset record and the plot scripts |
+| signoff/ | the sign-off configurations (whole circuit, the four drawn cells with their shared corners, the macro, and the crossings outside CI), the locked limits and the pending list |
+| doc/ | the datasheet, the design review, the op-amp pre-sizing, the design notes, the crossings table, the offset record, the plot scripts and the macro's pin map script |
 | tests/ | unit tests of the measurement code, the model and the kit-rule scripts, their own inputs (tests/cases/), and the planted faults |
 
 ## Operating point

@@ -270,3 +270,42 @@ The bias block's mirror devices stand in columns that share one poly gate row, e
 The comparator's pair is split in halves placed ABBA about the tail switch, and the latch, its reset devices, the clock inverter and the SR latch sit in mirrored slots about the pair's axis. Mirrored nets run on neighbouring tracks of one extent between vss shields. The comparator alone, with the open-loop output's 3.6 MOhm and the ADC load on its input, decides 0.55 mV right in both senses at tt, slow_cold and slow_hot, 0.4 mV at fast_hot and 0.3 mV at fast_hot_slow_passives, with 1.0 mV to 2.3 mV of kickback on its input.
 
 ![schwa_comparator layout](schwa_comparator_layout.png)
+
+## Macro
+
+The whole amplifier is delivered as one macro, schwa_pga, assembled by layout/schwa_pga.tcl from the four drawn analog blocks, the logic's routed block from the kit's stock flow, and one kit buffer (sg13g2_buf_1) that drives the bias block's enable. The blocks stand in one row: the ladder, the core, the bias block turned a quarter, and a column with the comparator above the logic, which sits in a guard ring of its own with the bias block and a strap gap between it and the core. vss and vdd rings on TopMetal1 and TopMetal2 go round the row. The ladder's controls cross the core on TopMetal2, which no block uses. Every pin is on metal at the macro's edge, and the LEF abstract (build/layout/schwa_pga.lef) carries the pins and an obstruction over the rest.
+
+![schwa_pga layout](schwa_pga_layout.png)
+
+The pin map below was typed out by doc/pin_map.py from the LEF abstract of `make macro`:
+
+Outline 1184.38 um by 227.63 um, origin at the lower left corner.
+
+| Pin | Direction | Layer | Edge and place |
+|---|---|---|---|
+| vdd | inout | TopMetal2 | left, y = 124.8 um |
+| vss | inout | TopMetal1 | left, y = 113.8 um |
+| sin | input | Metal5 | bottom, x = 158.8 um |
+| vcm | input | Metal5 | left, y = 46.8 um |
+| ibias | input | Metal5 | top, x = 939.9 um |
+| en | input | Metal4 | bottom, x = 1018.0 um |
+| clk | input | Metal3 | right, y = 54.2 um |
+| gain2 | input | Metal3 | right, y = 104.6 um |
+| gain1 | input | Metal3 | right, y = 113.0 um |
+| gain0 | input | Metal3 | right, y = 108.8 um |
+| out | output | Metal5 | left, y = 47.6 um |
+| done | output | Metal3 | right, y = 83.6 um |
+
+| View | File | Made by |
+|---|---|---|
+| Leaf schematics | circuit/*.sch (xschem) | hand, except schwa_trimdac and schwa_comparator, typed out by the scripts beside them |
+| Levels above the leaves | circuit/schwa_core.spice, circuit/schwa_pga.spice, circuit/schwa_digital.spice (co-simulated logic), circuit/schwa_digital_routed.spice (routed logic) | hand |
+| Netlists | build/netlist/*.spice | `make netlists` |
+| Macro netlist, every block at transistor level | build/netlist/schwa_pga_macro.spice | `make macro-netlist` |
+| Analog layouts | build/layout/schwa_core.gds, schwa_ladder.gds, schwa_bias.gds, schwa_comparator.gds | `make layout` from layout/*.tcl |
+| Macro layout and LEF abstract | build/layout/schwa_pga.gds, build/layout/schwa_pga.lef | `make macro` from layout/schwa_pga.tcl |
+| Logic RTL | rtl/schwa_cal.sv | hand |
+| Logic routed block | build/flow/run/results/ihp-sg13g2/schwa_cal/base/6_final.gds, .v, .def, .spef | `make logic-block` (flow/run.sh) |
+| Logic as kit cells in SPICE | build/netlist/schwa_cal.spice | flow/spice_netlist.py |
+| Co-simulation library of the logic | build/cosim/schwa_cal.so | `make cosim` |
+| Model | model/schwa_model.py | hand |

@@ -436,3 +436,9 @@ Note that the seeds are a new draw of every device after each change, because th
 ## Drift after trim over the seeds, after the redrawing
 
 In the CI run on a clean clone of commit f23d19e the own stretch row drift_after_trim_mismatch reads 0.562 mV at seed 20 at tt, over its 0.5 mV goal. That die has 2.2 mV of offset at mid code and keeps code 37, and its offset at the kept code moves from -0.19 mV at 27 C to -0.75 mV at -40 C and +0.36 mV at 85 C, linear in temperature. The other 19 seeds stay within 0.42 mV. The seeds draw other dies since the trim DAC, the bias and the comparator were redrawn, because the extracted netlist's device order moved: seed 8, the worst before at 0.453 mV, gives 0.266 mV now. The smaller mirror (M3 and M4 at 0.8/2.5, above) already spread the drift from seed to seed, and a mirror of larger area at the same current density costs phase margin at gain 1 at fast_hot, now 58.8 deg. No attempt has been made on it yet, and the row stands on the pending list with its figure.
+
+## Transistor-level logic in the macro's calibration
+
+The macro's own row was to be the calibration testbench on the extracted macro with the logic at transistor level, as the flow's kit cells. No such run has reached done yet. A calibration deck of the macro run on its schematic at tt (`signoff sim signoff/schwa_pga.toml` with `--schematic`, the deck not committed) stopped on "timestep too small" at 40 us after 1,310 s of analysis, on a node inside the logic, and again at 150 us after 453 s with a shunt capacitor on every node, on clk. The logic's cell nodes carry only device capacitance, and Newton stalls on them at the clock edges. Even where it runs, one run takes many times the 96 s of the co-simulated calibration, so it would not fit beside the whole circuit's sign-off in CI's 30 minutes.
+
+The macro's configuration therefore runs a start-up testbench instead (bench/macro_start.sp, 200 us from a supply ramp with en low). On the extracted macro, 1 fF from every node to ground still stopped at 105 us ("timestep too small", on the ibias source's mirror gate), and the same with trapezoidal integration at 135 us and with gmin 1e-11 at 185 us. With 10 fF the run reached 200 us in 339 s, and t5 rose 75.0 us after en, as with the co-simulated logic, but cal had not risen by 200 us, where the co-simulated logic raises it 155 us after en (hand runs of copies of the run folder that `signoff sim signoff/schwa_pga.toml macro_start --corner tt -j 1` wrote for the first version of the deck, which stopped at 200 us with 1 fF, the shunt changed by hand). With the stop at 300 us, `signoff sim signoff/schwa_pga.toml macro_start --corner tt -j 1` on commit 0ec43a5 stopped at 235 us on clk, so the deck stops at 200 us. Why cal has not risen by then is not found, and its row (macro_start) stands on the pending list as a miss. The calibration row stands there too, and the rows on the trial bit and the reset state hold what this testbench measures.
