@@ -2,7 +2,7 @@
 
 Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws under 6 uW. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
 
-A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. Its two upper bits steer three equal segments of 16 units, so no step sets more than 16 units against 15. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers.
+A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. Its two upper bits steer three equal segments of 16 units, so no step sets more than 16 units against 15. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers. The whole amplifier is delivered as one macro, schwa_pga, with its LEF abstract: the four drawn analog blocks and the logic's routed block from the kit's stock flow, joined by explicit straps.
 
 ```
            sin --[TG]--+                                 vdd    ibias (1 uA in)
@@ -49,7 +49,7 @@ Every figure below is from the CI run on a clean clone of commit f23d19e (`bash 
 | RTL testbench failures | 0 | 0 | | rtl |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | rtl |
 | Router, antenna and DRC violations of the logic's flow | 0 | 0 | | flow |
-| Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold) | | flow |
+| Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.294 ns and 0.124 ns (hold; 0.274 ns and 0.116 ns since the pins moved, see below) | | flow |
 | Trim step, 20 seeds (own row) | 0.3 mV to 0.5 mV | 0.399 mV to 0.451 mV | tt, slow_cold | trim |
 | Trim span, 20 seeds (own row) | at least 12 mV | 12.54 mV | slow_cold, seed 19 | trim |
 | Gain error at gain 16 with the offset taken out, 20 seeds (own row) | within 1% | -0.38% | tt, seed 7 | calibration |
@@ -96,6 +96,16 @@ The model (model/schwa_model.py) reads the core's operating point at each corner
 One calibration run at tt took 96.1 s of ngspice analysis time (the testbench's analysis_s, from `rusage time`), and the 45 calibration runs 87 s to 112 s each. At tt the search settled on code 32. The whole calibration record at tt, from the same run (plotted by doc/plot_calibration.py from the testbench's waveform file):
 
 ![calibration at tt](doc/calibration_tt.png)
+
+### Since that run
+
+Two later changes move the figures above only slightly. The loop, sampling and overload testbenches now select KLU, and the logic's flow places its pins on the two sides that face the analog blocks and the macro's edge. `signoff run signoff/schwa.toml -j 7` on commit 0ba5fd5 ended SIGNOFF PASS with every figure of the table the same to its printed digits, except the logic's worst slack, now 0.274 ns at the slow corner and 0.116 ns at the fast corner (both on hold). The runs of the three KLU testbenches took 731 s, 512 s and 177 s in all (summed from each run folder's file times), against 1461 s, 871 s and 342 s in the CI run above.
+
+### The macro
+
+The macro's configuration (signoff/schwa_pga.toml) checks the assembled schwa_pga as one cell: DRC in the kit's deck, LVS by netgen against its netlist with the logic as the flow's kit cells, extraction, the LEF abstract, an own row on its area (269,600 um2, at most 1.25 times the 224,460 um2 of its cells' boxes) and a planted fault that leaves the strap of t3 open between the logic and the core. `signoff run signoff/schwa_pga.toml -j 2` on commit a77a4b0, before the rows were added, passed DRC, LVS (1762 devices and 12 ports), extraction, the LEF check and the fault.
+
+Its start-up testbench (bench/macro_start.sp) simulates the extracted macro with the logic at transistor level for 200 us from a supply ramp with en low. The rows judge the reset state before en (t4 and done low), the trial bit t5 75 us after en and the end of the first follower phase 155 us after en, both within half a clock of the co-simulated logic. A hand run gave t5 at 75.0 us after en, but cal had not risen by the end of the run, so the row on cal stands on the pending list. The calibration testbench on the macro with the logic at transistor level has not run to done: ngspice stops on "timestep too small" at the logic's clock edges, and one run would take many times the co-simulated calibration's 96 s (Design failures, "Transistor-level logic in the macro's calibration"). That row is on the pending list as well.
 
 ### Signal range and overload
 

@@ -242,7 +242,7 @@ schwa_cal is synthesisable SystemVerilog (rtl/schwa_cal.sv) with 20 flip-flops, 
 | searching, open_loop, strobe, done | 1 each | sequencer state and outputs |
 | trim | 6 | trim code, held after done |
 
-A self-checking testbench under Verilator runs 274 searches against a behavioural amplifier and comparator: offsets across and beyond the trim range, done at clock 200, the tap for every gain code, no tap change from the gain pins before done, en dropped in mid-search, clk stopped, and starts from random and overwritten register states (0 failures in the run above). A reset test in Icarus starts every register unknown, holds en low for one clock, and counts unknown output bits (0). The kit's stock OpenROAD flow (flow/run.sh) places and routes schwa_cal in 153 cells on a 140 um square die, with 0 router, antenna and KLayout DRC violations (the kit's density rules are left to the chip's fill), and a worst slack of 0.294 ns at the slow corner and 0.124 ns at the fast corner with 5% derates, both on hold in the synchroniser. Setup slack is about 3 us at a 10 us clock.
+A self-checking testbench under Verilator runs 274 searches against a behavioural amplifier and comparator: offsets across and beyond the trim range, done at clock 200, the tap for every gain code, no tap change from the gain pins before done, en dropped in mid-search, clk stopped, and starts from random and overwritten register states (0 failures in the run above). A reset test in Icarus starts every register unknown, holds en low for one clock, and counts unknown output bits (0). The kit's stock OpenROAD flow (flow/run.sh) places and routes schwa_cal in 153 cells on a 140 um square die, with 0 router, antenna and KLayout DRC violations (the kit's density rules are left to the chip's fill), and a worst slack of 0.294 ns at the slow corner and 0.124 ns at the fast corner with 5% derates, both on hold in the synchroniser. With its pins placed on the two sides that face the analog blocks and the macro's edge, the slack is 0.274 ns and 0.116 ns (`signoff run signoff/schwa.toml -j 7` on commit 0ba5fd5). Setup slack is about 3 us at a 10 us clock.
 
 ## Layout
 
@@ -276,6 +276,8 @@ The comparator's pair is split in halves placed ABBA about the tail switch, and 
 The whole amplifier is delivered as one macro, schwa_pga, assembled by layout/schwa_pga.tcl from the four drawn analog blocks, the logic's routed block from the kit's stock flow, and one kit buffer (sg13g2_buf_1) that drives the bias block's enable. The blocks stand in one row: the ladder, the core, the bias block turned a quarter, and a column with the comparator above the logic, which sits in a guard ring of its own with the bias block and a strap gap between it and the core. vss and vdd rings on TopMetal1 and TopMetal2 go round the row. The ladder's controls cross the core on TopMetal2, which no block uses. Every pin is on metal at the macro's edge, and the LEF abstract (build/layout/schwa_pga.lef) carries the pins and an obstruction over the rest.
 
 ![schwa_pga layout](schwa_pga_layout.png)
+
+The macro measures 1184.38 um by 227.63 um (269,600 um2), 1.201 times the 224,460 um2 of its five cells' boxes. Its configuration (signoff/schwa_pga.toml) passed DRC in the kit's deck, LVS by netgen against its netlist with the logic as the flow's kit cells (1762 devices and 12 ports), extraction and the LEF check, and its planted fault (the strap of t3 left open between the logic and the core) failed LVS (`signoff run signoff/schwa_pga.toml -j 2` on commit a77a4b0). The calibration of the macro with the logic at transistor level has not been simulated to done, and a start-up testbench of the extracted macro stands in for it (README, The macro).
 
 The pin map below was typed out by doc/pin_map.py from the LEF abstract of `make macro`:
 
