@@ -71,7 +71,7 @@ $(COSIM)/schwa_cal_scrambled.so: bench/schwa_cal_scrambled.v rtl/schwa_cal.sv rt
 # cells' own sign-offs run beside them in turn. Every step runs, the logs of
 # the steps beside the whole circuit's follow it, and any failure fails.
 test: setup
-	$(MAKE) --no-print-directory -j 4 all macro
+	$(MAKE) --no-print-directory -j 4 all macro macro-netlist
 	@signoff run signoff/schwa_pga.toml > $(BUILD)/test_macro.log 2>&1 & macro=$$!; \
 	{ status=0; \
 	  python3 -m pytest -q tests || status=1; \
@@ -92,7 +92,7 @@ test: setup
 	cat $(BUILD)/test_macro.log; \
 	exit $$status
 
-signoff: all macro
+signoff: all macro macro-netlist
 	signoff run signoff/schwa_core.toml
 	signoff run signoff/schwa_ladder.toml
 	signoff run signoff/schwa_bias.toml
