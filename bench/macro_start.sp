@@ -52,7 +52,7 @@ let t_before = t_en - 1e-6
 meas tran t4_before find v(xdut.t4) at = $&t_before
 meas tran done_before find v(done) at = $&t_before
 meas tran supply_before find i(Vdd) at = $&t_before
-let outputs_high_before_en = (t4_before > half) + (done_before > half)
+let outputs_high_before_en = (t4_before gt half) + (done_before gt half)
 let powerdown_ua = -supply_before * 1e6
 echo "outputs_high_before_en = $&outputs_high_before_en"
 echo "powerdown_ua = $&powerdown_ua"
