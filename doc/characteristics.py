@@ -11,7 +11,7 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_hot_slow_passives")
 
 # row, words, the at value to keep (None for all)
 ROWS = [
-    ("power", "Supply power, every gain", None),
+    ("power", "Supply power at tt alone, min and max over the five gains", None),
     ("ready_time", "Calibration done and out within 0.1% at gain 16, from en", None),
     ("dc_gain", "Open-loop DC gain, ladder loading", "gain=1"),
     ("gbw", "Gain-bandwidth product, abs(T) f at 100 kHz", "gain=1"),

@@ -527,6 +527,12 @@ the CI run on a clean clone of commit c7b5145.
        run on a clean clone of commit f23d19e; 0.495 LSB at slow_cold on
        the wider draw of seeds 21 to 40 (Design failures, "Trim steps
        uneven where the most significant units switch")
+   * - G7
+     - At 85 C the lowest output at gains 8 and 16 lies above 0.15 V; the
+       documents stated 0.15 V at every corner.
+     - degrades (stretch)
+     - Ports and Signal range state it at 27 C and -40 C only.
+     - pending row signal_range_hot
 
 Drawing the bias and the comparator
 -----------------------------------

@@ -1,6 +1,6 @@
 # Schwa
 
-Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws under 6 uW. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
+Schwa is a self-calibrating programmable-gain amplifier IP for the sensor input of a low-power microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It offers gains of 1, 2, 4, 8 and 16, drives the microcontroller's SAR ADC (2 pF behind its sampling switch), and draws 5.7 uW at the typical corner. Each time the part is enabled, a successive-approximation search trims the op-amp's offset with a 6-bit current DAC, so the input offset is below 1 mV.
 
 A two-stage Miller op-amp in weak inversion is wrapped in an rhigh ladder whose Kelvin taps set the gain, with a 0.49 pF lead capacitor that keeps the loop stable at every tap. The trim DAC's unit current is the difference current of a replica of the input pair, so the trim step in input volts is a device ratio times a fixed voltage and stays put over temperature. Its two upper bits steer three equal segments of 16 units, so no step sets more than 16 units against 15. A PMOS-input StrongARM comparator reads the open-loop amplifier during calibration. The sequencer is SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and its outputs reach the analog blocks through the kit's standard-cell buffers. The whole amplifier is delivered as one macro, schwa_pga, with its LEF abstract: the four drawn analog blocks and the logic's routed block from the kit's stock flow, joined by explicit straps.
 
@@ -79,13 +79,14 @@ Every figure below is from the CI run on a clean clone of commit f23d19e (`bash 
 | The same, 20 seeds (own stretch row) | at most 0.5 mV | 0.562 mV (missed) | tt, seed 20 | trim |
 | Overload recovery at gain 16 (own stretch row) | at most 100 us | 41.4 us | slow_cold | overload |
 | Acquisition of the discharged 2 pF hold capacitor to 0.5 LSB of 12 bits (own stretch row) | at most 25 us | 28.4 us (missed, gain 16) | slow_cold | sampling |
-| Lowest output within 1% of nominal gain (own stretch row) | at most 0.15 V | 0.142 V | tt, gain 16 | signal_range |
+| Lowest output within 1% of nominal gain, tt and slow_cold, gains 1, 2, 4 and 16 (own stretch row) | at most 0.15 V | 0.142 V (missed at 85 C at gains 8 and 16, which the row does not run) | tt, gain 16 | signal_range |
 | vdd less the highest output within 1% of nominal gain (own stretch row) | at most 0.3 V | 0.452 V (missed, gain 1) | slow_cold | signal_range |
 
-Four stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
+Five stretch rows are missed. Each is written down here and on signoff/pending rather than eased:
 
 - Input noise at gain 16 is 176.9 nV/rtHz at slow_hot, 173.4 at fast_hot_slow_passives, 168.6 at fast_hot and 151.1 at tt (134.0 at slow_cold). The model puts the pair's thermal noise and the ladder's tap resistance first. Three recorded attempts (Design failures, "Noise stretch missed at slow_hot") meet the goal only by giving up gm2/gm1 of 10 or the 6 uW power stretch, because a weak-inversion pair's thermal noise falls only with more tail current and the ladder cannot go below 4 MOhm. The pair cut to a third of its gate area for the margin with a high-impedance source and the smaller mirror that holds the drift after trim added flicker noise (from 164.3 nV/rtHz at slow_hot before).
 - At gain 1 the input pair's common-mode range sets the top of the signal range (see the table below), so the headroom at gain 1 is 0.38 V at tt and 0.45 V at slow_cold.
+- At 85 C the lowest output within 1% of nominal gain lies above 0.15 V at gains 8 and 16, at each of the three hot corners, because the second stage's pull-down (M5 under its cascode M5B) leaves saturation at a higher output when hot. The stretch row runs only at tt and slow_cold, at gains 1, 2, 4 and 16, so it passes in the run above while the goal is missed at 85 C. No attempt on it is recorded yet.
 - Acquisition at gain 16 takes 28.4 us at slow_cold, 25.09 us at slow_hot and 25.01 us at fast_hot_slow_passives, over the 25 us goal. The ladder rebuilt for matching carries 1.8 pF of substrate capacitance, and after the loop settles out recovers in a slow mode of the tap resistance and the lead capacitor. The lead capacitor was swept over 13 sizes and a series resistor was tried (Design failures, "Acquisition at gain 16 after the ladder was rebuilt"), and over 5 sizes again after the loop was rebalanced ("Acquisition at gain 16 after the loop was rebalanced"). It was 22.2 us before the ladder was rebuilt.
 - The offset drift at the 27 C code over the 20 seeds reaches 0.562 mV at seed 20 (at most 0.5 mV), a die whose pre-trim offset is only 2.2 mV and whose drift runs linearly from -0.56 mV at -40 C to +0.55 mV at 85 C. The seeds draw other dies since the trim DAC, the bias and the comparator were redrawn (seed 8 gave 0.453 mV, the worst before, and gives 0.266 mV now), and no attempt on the mismatch part of the drift has been made yet.
 
@@ -201,7 +202,7 @@ On a fresh machine with the tools of this kind of machine (ngspice 45, xschem, V
 | out | output | vcm + G (sin - vcm) |
 | done | output | high once the trim is set and the amplifier is in closed loop |
 
-At gains 2 to 16 the output spans 0.15 V to vdd - 0.3 V or more, so at gain 16 the input range is vcm - 15 mV to vcm + 23 mV at 1.08 V. At gain 1 the pair's common-mode range stops the output near 0.62 V at slow_cold (see Results).
+At 27 C and -40 C the output at gains 2, 4 and 16 spans 0.15 V to vdd - 0.3 V or more, so at gain 16 the input range is vcm - 15 mV to vcm + 23 mV at 1.08 V (signal_range testbench at tt and slow_cold; it does not sweep gain 8). At 85 C the lowest output at gains 8 and 16 lies above 0.15 V, so the low side of the gain-16 input range is narrower than vcm - 15 mV. At gain 1 the pair's common-mode range stops the output near 0.62 V at slow_cold (see Results).
 
 ### Port conditions
 
@@ -259,4 +260,4 @@ Supply current by branch at tt, from the operating point that the gain testbench
 | Half-step unit (to vdd while follow is low) | 1.16 nA |
 | Total from vdd, from the calibration testbench | 4.76 uA, 5.71 uW |
 
-Since that run the bias has gained a 0.05 uA leg (MP3 into MB) that sets its NMOS cascode gates and a PMOS level shift at its input, and the pair, the mirror and the compensation have been resized (Design failures), and the calibration testbench of the CI run above reads 5.69 uW to 5.71 uW over the five gains at tt. The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator and the logic draw only leakage after calibration (nanoamperes at tt, about 0.1 uA at fast_hot).
+Since that run the bias has gained a 0.05 uA leg (MP3 into MB) that sets its NMOS cascode gates and a PMOS level shift at its input, and the pair, the mirror and the compensation have been resized (Design failures), and the calibration testbench of the CI run above reads 5.69 uW to 5.71 uW over the five gains at tt. The replica's divider also draws about 91 nA from the vcm pin while enabled. The comparator draws only leakage after calibration. The logic is co-simulated in these testbenches and draws no supply current in them, so the routed logic's leakage comes on top of every power figure here, and it is largest at the fast, hot corners.

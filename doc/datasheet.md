@@ -61,7 +61,7 @@ Every figure below is from the CI run on a clean clone of commit f23d19e (`bash 
 
 | Characteristic | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Supply power, every gain | 5.682 | 5.682 to 5.699 | 5.699 | uW |
+| Supply power at tt alone, min and max over the five gains | 5.682 | 5.682 to 5.699 | 5.699 | uW |
 | Calibration done and out within 0.1% at gain 16, from en | 2.009 | 2.023 | 2.031 | ms |
 | Open-loop DC gain, ladder loading | 75.16 | 82.6 | 90.3 | dB |
 | Gain-bandwidth product, abs(T) f at 100 kHz | 1.175 | 1.542 | 1.716 | MHz |
@@ -142,7 +142,7 @@ The signal range is the output span over which the incremental gain stays within
 | 4 | 0.097 V to 1.101 V | 0.069 V to 1.021 V | 0.317 V to 0.555 V |
 | 16 | 0.142 V to 1.052 V | 0.106 V to 0.966 V | 0.382 V to 0.435 V |
 
-At gains 2 to 16 the output stage sets the range. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.82 V at tt and 0.63 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.383 V at tt, 0.452 V at slow_cold).
+At gains 2 to 16 the output stage sets the range. At 85 C the lowest output at gains 8 and 16 lies above 0.15 V, because the second stage's pull-down (M5 under its cascode M5B) leaves saturation at a higher output when hot, and the low side of the gain-16 input range is narrower there than at 27 C and -40 C. The testbench runs at tt and slow_cold only, and does not sweep gain 8. At gain 1 the pair's input follows out, and the pair's upper common-mode limit stops it near 0.82 V at tt and 0.63 V at slow_cold, so the 0.3 V headroom goal is missed at gain 1 (0.383 V at tt, 0.452 V at slow_cold).
 
 ## Calibration
 
@@ -220,7 +220,7 @@ With en low the bias is off, every tap is open, sin stays on the pair's gate, an
 
 | Pin | With en low |
 |---|---|
-| vdd | 1.001 uA to 1.149 uA in all, of which 1 uA is the current driven into ibias |
+| vdd | 1.001 uA to 1.149 uA in all, of which 1 uA is the current driven into ibias; this counts the analog blocks and the kit's buffers with the logic co-simulated, and the routed logic's leakage comes on top, largest at the fast, hot corners |
 | ibias | still sinks the 1 uA from its source; turn the source off to save it |
 | vcm | no DC current once out has settled, because the replica's divider is cut and out is pulled toward vcm through the ladder |
 | sin | on the pair's gate through the input switch, gate leakage only |
